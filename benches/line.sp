@@ -1,0 +1,35 @@
+lavref line testbench
+* ------------------------------------------------------------------------------
+* line.sp   VREF over VDD 1.62 to 1.98 V
+* ------------------------------------------------------------------------------
+.include ip/lavref.spice
+
+* supplies and a static EN high through the driver
+vdd  vdd  0 {vdd}
+vio  vio  0 {ven}
+xdp1 enb1 vio  vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn1 enb1 vio  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xdut vdd 0 en vref lavref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+
+.include benches/opcheck.inc
+
+.control
+* sweep, each point checked the same way
+dc vdd 1.62 1.98 0.02
+let balance = abs(v(xdut.za) - v(xdut.zb))
+if vecmax(balance) > 2m
+  echo "Error: a sweep point is not balanced, ZA - ZB over 2 mV"
+  quit 1
+end
+if vecmin(abs(i(vdd))) < 20n
+  echo "Error: a sweep point is in the zero-current state"
+  quit 1
+end
+let dvref_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1e3
+print dvref_mv
+.endc
+.end

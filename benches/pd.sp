@@ -1,0 +1,34 @@
+lavref power-down testbench
+* ------------------------------------------------------------------------------
+* pd.sp   supply current and VREF with EN low after a cycle
+* ------------------------------------------------------------------------------
+.include ip/lavref.spice
+
+* supplies
+vdd  vdd  0 {vdd}
+vio  vio  0 {ven}
+
+* EN driver in the ven domain, one on-off cycle
+vin  enin 0 pwl(0 0 20u 0 20.01u {ven} 600u {ven} 600.01u 0)
+xdp1 enb1 enin vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn1 enb1 enin 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* macro and its 2 pF load
+xdut vdd 0 en vref lavref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+
+.tran 1u 1200u
+.control
+save v(vref) i(vdd)
+run
+
+* idle current and VREF, 400 us after EN fell
+meas tran idd_avg avg i(vdd) from=1000u to=1200u
+meas tran vref_end avg v(vref) from=1000u to=1200u
+let idd_na  = abs(idd_avg) * 1e9
+let vref_mv = vref_end * 1e3
+print idd_na vref_mv
+.endc
+.end

@@ -1,0 +1,28 @@
+lavref supply rejection testbench
+* ------------------------------------------------------------------------------
+* psrr.sp   VREF against a small signal on VDD
+* ------------------------------------------------------------------------------
+.include ip/lavref.spice
+
+* supplies and a static EN high through the driver
+vdd  vdd  0 {vdd} ac 1
+vio  vio  0 {ven}
+xdp1 enb1 vio  vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn1 enb1 vio  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xdut vdd 0 en vref lavref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+
+.include benches/opcheck.inc
+
+.control
+* rejection at 1 kHz
+ac dec 20 10 1meg
+let gain = abs(v(vref))
+meas ac gain_1k find gain at=1k
+let db_1k = -20 * log10(gain_1k)
+print db_1k
+.endc
+.end

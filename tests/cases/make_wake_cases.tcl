@@ -1,0 +1,159 @@
+# ------------------------------------------------------------------------------
+# make_wake_cases.tcl   writes the wake.dat test records
+# ------------------------------------------------------------------------------
+
+set folder [file dirname [file normalize [info script]]]
+
+set tau       40e-6
+set settle    0.5
+set overshoot 0.55
+
+# ------------------------------------------------------------------------------
+# Time grid and writer
+# ------------------------------------------------------------------------------
+
+# Steps restart at 2 ns on every breakpoint and grow by 1.6 up to the largest
+# step. A repeating jitter scales every step, so that the grid is never uniform.
+proc grid {breakpoints end {largest 8e-6}} {
+    set jitter {1.0 0.7 1.3 0.9 1.1 0.8}
+    set times  {0.0}
+    set time   0.0
+    set count  0
+    foreach mark [lsort -real -unique [concat $breakpoints [list $end]]] {
+        set step 2e-9
+        while {$time < $mark} {
+            set scale  [lindex $jitter [expr {[incr count] % [llength $jitter]}]]
+            set length [expr {min($step, $largest) * $scale}]
+            if {$time + 1.5 * $length >= $mark} {
+                set time $mark
+            } else {
+                set time [expr {$time + $length}]
+            }
+            lappend times $time
+            set step [expr {$step * 1.6}]
+        }
+    }
+
+    # round to the printed precision, so that values match the written times
+    set rounded {}
+    foreach time $times {
+        set time [expr {double([format %.7e $time])}]
+        if {$rounded eq {} || $time > [lindex $rounded end]} {
+            lappend rounded $time
+        }
+    }
+    return $rounded
+}
+
+proc field {value} {
+    return [format "%s%.7e " [expr {$value >= 0 ? " " : ""}] $value]
+}
+
+# Each row is written as wrdata does under wr_singlescale and wr_vecnames.
+proc write_record {name times en_wave vref_wave {names {time v(en) v(vref)}}} {
+    set channel [open [file join $::folder $name] w]
+    set header " "
+    foreach column $names {
+        append header [format %-15s $column]
+    }
+    puts $channel $header
+    foreach time $times {
+        puts $channel "[field $time][field [apply $en_wave $time]][field [apply $vref_wave $time]]"
+    }
+    close $channel
+}
+
+proc write_lines {name lines} {
+    set channel [open [file join $::folder $name] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+proc ramp {time begin length high} {
+    if {$time <= $begin} {
+        return 0.0
+    }
+    if {$time >= $begin + $length} {
+        return $high
+    }
+    return [expr {$high * ($time - $begin) / $length}]
+}
+
+proc rise {time begin} {
+    if {$time <= $begin} {
+        return 0.0
+    }
+    return [expr {$::settle * (1.0 - exp(-($time - $begin) / $::tau))}]
+}
+
+# Quarter sine up to the peak 20 us after EN, then an exponential decay of
+# 100 us back to the final value.
+proc ring {time begin} {
+    set peak [expr {$begin + 20e-6}]
+    if {$time <= $begin} {
+        return 0.0
+    }
+    if {$time <= $peak} {
+        return [expr {$::overshoot * sin(acos(-1) / 2.0 * ($time - $begin) / 20e-6)}]
+    }
+    return [expr {$::settle + ($::overshoot - $::settle) * exp(-($time - $peak) / 100e-6)}]
+}
+
+set en_edge    {{time} {ramp $time 100e-6 10e-9 1.8}}
+set en_slow    {{time} {ramp $time 300e-6 100e-6 1.62}}
+set en_low     {{time} {return 0.0}}
+set en_high    {{time} {return 1.8}}
+set vref_rise  {{time} {rise $time 100e-6}}
+set vref_ring  {{time} {ring $time 100e-6}}
+set vref_late  {{time} {rise $time 350e-6}}
+set vref_dead  {{time} {return 0.0}}
+set vref_drift {{time} {
+    expr {[rise $time 100e-6] + ($time > 1.5e-3 ? 2e-3 * ($time - 1.5e-3) / 500e-6 : 0.0)}
+}}
+
+set edge_marks {100e-6 100.01e-6}
+
+# ------------------------------------------------------------------------------
+# Records that measure
+# ------------------------------------------------------------------------------
+
+set times [grid $edge_marks 2e-3]
+write_record wake_rise.dat $times $en_edge $vref_rise
+
+write_record wake_overshoot.dat [grid {100e-6 100.01e-6 120e-6} 2e-3] $en_edge $vref_ring
+
+write_record wake_ven_low.dat [grid {300e-6 350e-6 400e-6} 2.2e-3] $en_slow $vref_late
+
+# ------------------------------------------------------------------------------
+# Records that must fail
+# ------------------------------------------------------------------------------
+
+write_record wake_drift.dat   [grid [concat $edge_marks 1.5e-3] 2e-3] $en_edge $vref_drift
+write_record wake_no_edge.dat $times $en_low  $vref_rise
+write_record wake_en_high.dat $times $en_high $vref_rise
+write_record wake_dead.dat    $times $en_edge $vref_dead
+write_record wake_short.dat   [grid $edge_marks 1.1e-3] $en_edge $vref_rise
+write_record wake_header.dat  $times $en_edge $vref_rise {time v(en) v(out)}
+
+# damaged copies of wake_rise.dat
+set channel [open [file join $folder wake_rise.dat] r]
+set lines [split [read -nonewline $channel] \n]
+close $channel
+
+# one value replaced by a non-number
+write_lines wake_garbled.dat [lreplace $lines 150 150 \
+    [regsub {\S+\s*$} [lindex $lines 150] "4.99x1e-01 "]]
+
+# last line cut short, as a run killed while writing leaves it
+set channel [open [file join $folder wake_truncated.dat] w]
+puts -nonewline $channel [string range [join $lines \n] 0 end-20]
+close $channel
+
+# two rows swapped
+write_lines wake_time_order.dat [lreplace $lines 40 41 [lindex $lines 41] [lindex $lines 40]]
+
+close [open [file join $folder wake_empty.dat] w]
