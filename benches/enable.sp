@@ -24,6 +24,7 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .tran 1u 1560u
 .control
 save v(en) v(vref) i(vdd) @m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id]
 run
 
 * supply current over the last 100 us
@@ -37,6 +38,11 @@ meas tran ia_final avg ia from=1460u to=1560u
 meas tran ia_peak max ia from=20u to=1560u
 let ia_peak_ratio = ia_peak / ia_final
 print ia_peak_ratio
+
+* what the released start-up still takes out of GP, through its GP switch
+meas tran ikick_avg avg @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id] from=1460u to=1560u
+let ikick_na = abs(ikick_avg) * 1e9
+print ikick_na
 
 * record for wake.tcl
 set wr_singlescale

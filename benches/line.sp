@@ -15,6 +15,7 @@ xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdut vdd 0 en vref lavref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+.include benches/nodeset.inc
 .include benches/opcheck.inc
 
 .control
@@ -27,6 +28,10 @@ if vecmax(balance) > 2m
 end
 if vecmin(abs(i(vdd))) < 20n
   echo "Error: a sweep point is in the zero-current state"
+  quit 1
+end
+if vecmax(abs(i(vdd))) > 1u
+  echo "Error: a sweep point is in the high-current state"
   quit 1
 end
 let dvref_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1e3

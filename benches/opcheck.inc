@@ -2,10 +2,11 @@
 * opcheck.inc   operating point of the macro, checked
 * ------------------------------------------------------------------------------
 .control
-* ngspice cannot switch its transient fallback off. It is cut to 10 ps, so
-* a fallback leaves the loop far from balance and the check below stops
-* the run with an error instead of judging a state that is not the op.
-optran 0 1 1 1e-12 1e-11 0
+* transient fallback off
+* A step of 0 turns ngspice's transient operating point off, so an op that
+* fails is an error. The checks below also stop a run that converged on the
+* zero-current state or on the high state near 2 uA (VREF near 0.9 V).
+optran 0 1 1 0 10u 0
 
 * operating point at the corner temperature
 op
@@ -19,6 +20,10 @@ if balance_mv > 2
 end
 if idd_op_na < 20
   echo "Error: operating point in the zero-current state"
+  quit 1
+end
+if idd_op_na > 1000
+  echo "Error: operating point in the high-current state"
   quit 1
 end
 .endc

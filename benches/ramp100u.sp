@@ -38,7 +38,7 @@ let ia = abs(@m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id])
 meas tran ia_end avg ia from=1500u to=1600u
 meas tran ia_top max ia from=0 to=1600u
 let ramp_peak_ratio = ia_top / ia_end
-let err100u_pct = abs(vref_100u - vref_en) / vref_en * 100
-print vref_en err100u_pct ramp_peak_ratio
+let err100u_pct = abs(tran2.vref_100u - tran1.vref_en) / tran1.vref_en * 100
+print err100u_pct ramp_peak_ratio
 .endc
 .end

@@ -32,16 +32,27 @@ cwei  eni  0 25f
 cweb  enb  0 25f
 cwvr  vref 0 10f
 
+* starting guess and iteration limits, as benches/nodeset.inc without the
+* instance prefix
+.option itl1=1000 itl2=2000
+.nodeset v(gp)=0.74 v(ia)=0.98 v(ib)=0.92 v(xbias.va)=0.62
++ v(nb)=0.52 v(za)=0.57 v(zb)=0.57 v(nw)=0.29
++ v(io1)=0.56 v(io3)=0.29 v(vref)=0.51 v(xout.b)=0.18
++ v(xota.od)=0.74 v(xota.tail)=0.26
++ v(xst.kick)=0 v(xst.sense)=0 v(xst.live)={vdd}
++ v(xst.kickb)={vdd} v(xst.sp)={vdd}
+
 * Tian probe, voltage run first, then current run
 vprb gp gpo dc 0 ac 1
 iprb 0  gp  dc 0 ac 0
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
 .control
-* ngspice cannot switch its transient fallback off. It is cut to 10 ps, so
-* a fallback leaves the loop far from balance and the check below stops
-* the run with an error instead of judging a state that is not the op.
-optran 0 1 1 1e-12 1e-11 0
+* transient fallback off
+* A step of 0 turns ngspice's transient operating point off, so an op that
+* fails is an error. The checks below also stop a run that converged on the
+* zero-current state or on the high state near 2 uA (VREF near 0.9 V).
+optran 0 1 1 0 10u 0
 
 * operating point at the corner temperature
 op
@@ -55,6 +66,10 @@ if balance_mv > 2
 end
 if idd_op_na < 20
   echo "Error: operating point in the zero-current state"
+  quit 1
+end
+if idd_op_na > 1000
+  echo "Error: operating point in the high-current state"
   quit 1
 end
 

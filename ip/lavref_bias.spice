@@ -122,4 +122,11 @@ XCLB  IB   ENB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 nf=1 ad=0.1218 as=
 XCLC  VA   ENB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCLD  NB   ENB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* power-down clamps on the follower outputs
+* Once both sinks are off, ZA and ZB keep their charge for milliseconds, and
+* the OTA pair with its tail clamped would conduct from it. These hold both
+* inputs at VSS.
+XCLE  ZA   ENB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCLF  ZB   ENB VSS VSS sky130_fd_pr__nfet_01v8     W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends lavref_bias
