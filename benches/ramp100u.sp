@@ -32,6 +32,7 @@ meas tran vref_en avg v(vref) from=1460u to=1560u
 alterparam ramp=100u
 alterparam enrise=1n
 reset
+save v(vref) @m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id]
 tran 1u 1600u 0 2u
 meas tran vref_100u avg v(vref) from=1500u to=1600u
 let ia = abs(@m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id])

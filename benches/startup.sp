@@ -33,12 +33,14 @@ meas tran vref_en avg v(vref) from=1460u to=1560u
 alterparam ramp=10u
 alterparam enrise=1n
 reset
+save v(vref)
 tran 1u 1510u 0 2u
 meas tran vref_10u avg v(vref) from=1410u to=1510u
 
 * 10 ms ramp with EN high from the start
 alterparam ramp=10m
 reset
+save v(vref)
 tran 5u 11.5m 0 5u
 meas tran vref_10m avg v(vref) from=11.4m to=11.5m
 

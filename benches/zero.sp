@@ -11,26 +11,7 @@ xdn1 enb1 vio  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* macro wired as in lavref.spice, with the probe between OTA output and GP
-xen   vdd 0 en eni enb                    lavref_en
-xmir  vdd gp eni ia ib io1 io2 io3        lavref_mirror
-xbias vdd 0 eni enb ia ib za zb nb        lavref_bias
-xota  vdd 0 enb nw za zb gpo              lavref_ota
-xout  vdd 0 eni enb io1 io2 io3 nw vref   lavref_out
-xst   vdd 0 eni nb gp                     lavref_startup
-cwgp  gp   0 30f
-cwia  ia   0 15f
-cwib  ib   0 15f
-cwza  za   0 10f
-cwzb  zb   0 10f
-cwnb  nb   0 15f
-cwnw  nw   0 20f
-cwo1  io1  0 15f
-cwo2  io2  0 15f
-cwo3  io3  0 15f
-cwei  eni  0 25f
-cweb  enb  0 25f
-cwvr  vref 0 10f
+.include benches/split_gp.inc
 
 * loop opened at GP for ac only
 * The inductor closes the loop at dc, so the operating point is the real
@@ -41,10 +22,11 @@ vdrv drv  0   dc 0 ac 1
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
 .control
-* ngspice cannot switch its transient fallback off. It is cut to 10 ps, so
-* a fallback leaves the loop far from balance and the check below stops
-* the run with an error instead of judging a state that is not the op.
-optran 0 1 1 1e-12 1e-11 0
+* transient fallback off
+* A step of 0 turns ngspice's transient operating point off, so an op that
+* fails is an error. The checks below also stop a run that converged on the
+* zero-current state or on the high state near 2 uA (VREF near 0.9 V).
+optran 0 1 1 0 10u 0
 
 * operating point at the corner temperature
 op
@@ -60,17 +42,18 @@ if idd_op_na < 20
   echo "Error: operating point in the zero-current state"
   quit 1
 end
+if idd_op_na > 1000
+  echo "Error: operating point in the high-current state"
+  quit 1
+end
 
 .endc
 
 .control
 ac dec 20 10 1meg
-let ha = v(za) / v(gp)
-let hb = v(zb) / v(gp)
-let hd = (v(za) - v(zb)) / v(gp)
-let hd_deg = 180 / pi * cph(hd)
-let ha_deg = 180 / pi * cph(ha)
-let hb_deg = 180 / pi * cph(hb)
+let hd_deg = 180 / pi * cph((v(za) - v(zb)) / v(gp))
+let ha_deg = 180 / pi * cph(v(za) / v(gp))
+let hb_deg = 180 / pi * cph(v(zb) / v(gp))
 meas ac hd_dc find hd_deg at=10
 meas ac hd_1k find hd_deg at=1k
 meas ac hd_5k find hd_deg at=5k
@@ -78,7 +61,5 @@ meas ac hd_20k find hd_deg at=20k
 meas ac hd_100k find hd_deg at=100k
 meas ac ha_5k find ha_deg at=5k
 meas ac hb_5k find hb_deg at=5k
-let zero_shift_5k = hd_5k - hd_dc
-print hd_dc hd_1k hd_5k hd_20k hd_100k ha_5k hb_5k
 .endc
 .end

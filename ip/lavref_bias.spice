@@ -19,8 +19,8 @@
 *
 * Saturated pair
 *   M3 and M6 are strings of four W 0.42 um, L 20 um units (W/L 1/190),
-*   with M6 four strings in parallel, so K6/K3 = 4 at equal unit length and
-*   node NB has the same time constant as node VA. In strong inversion
+*   with M6 four strings in parallel, so K6/K3 = 4 at equal unit length
+*   (the time constants of VA and NB follow below). In strong inversion
 *     VGS3 - VGS6 = sqrt(2 I / (uCox K3)) (1 - 1/2)
 *   and with the subthreshold term
 *     I = 2 uCox K3 (UT ln 49)^2 = alpha uCox UT^2
@@ -34,11 +34,26 @@
 *   ZA - ZB = (VGS3 - VGS6) - UT ln 49 rises with I above the operating point
 *   and is n UT ln 4 - UT ln 49 < 0 near zero current, so the OTA raises GP
 *   (less current) when ZA > ZB. ZA is the OTA's non-inverting input.
-*   Both paths rise with I. The negative path through A and the positive one
-*   through B have matched time constants (VA against NB, QA against QB),
-*   so their difference keeps no right-half-plane zero below crossover.
+*
+* Loop gain with both paths
+*   The followers and the subthreshold diodes add the same terms to ZA and ZB
+*   (QA and QB each load one gm of I/(n UT) with eight unit gates), so the
+*   difference comes from VA and NB,
+*     d(ZA - ZB)/dI = 1/(gm3 (1 + s tA)) - 1/(gm6 (1 + s tB))
+*   with tA = C_VA/gm3 and tB = C_NB/gm6. In the EKV form gm = I/(n UT) times
+*   2/(1 + sqrt(1 + 4 IC)). M3 runs near IC 4 and M6 near IC 1 at equal
+*   current, so gm6/gm3 = 0.62/0.39 = 1.6 and the dc difference keeps 37% of
+*   1/gm3. C_NB = 4 C_VA, so tB = 2.5 tA. The numerator
+*     (1/gm3 - 1/gm6) + s (tB/gm3 - tA/gm6)
+*   has both coefficients positive, so its zero is in the left half-plane.
+*   It would move to the right only if tB fell under (gm3/gm6) tA = 0.63 tA,
+*   that is if node NB were made much faster than node VA.
+*   With the OTA (gm_ota = I/2/(n UT) a side) driving the mirror gates on GP
+*     T(s) = gm_ota/(s C_GP) x gm_p x d(ZA - ZB)/dI
+*   The pole of GP dominates and the crossing sits near 5 kHz, under the
+*   poles of VA and NB (tens of kHz) at every corner.
 
-.subckt lavref_bias VDD VSS ENI ENB IA IB ZA ZB NB
+.subckt lavref_bias VDD VSS ENB IA IB ZA ZB NB
 
 * M1, 7 units, gate and drain on IA
 XM1A  IA   IA  VA  VSS sky130_fd_pr__nfet_01v8_lvt W=7.5 L=5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
