@@ -48,3 +48,56 @@ its own supply.
 The startup deck computed its errors from measures of earlier runs by bare
 name, which ngspice looks up in the current plot only. The measures are now
 named with their plot (tran1, tran2, tran3).
+
+3. Start-up and power-down
+==========================
+
+3.1 Operating point that would not converge
+-------------------------------------------
+
+With the start-up block in place, the operating point of tc, line, psrr and
+stab failed in Newton, gmin and source stepping. The eight series devices of
+the kick limiter had their gates on KICK, so with KICK low every node inside
+the stack was set by leakage alone. The limiter gates now sit on ENI and a
+single switch XKS on KICK feeds the stack, which ties those nodes to VSS.
+The other leakage-set nodes (the XPC copy and the DIODE node) still need
+more gmin-stepping iterations than the default, so the dc and ac benches
+set itl1 to 1000 and itl2 to 2000 (the line sweep at 70 C needed more than
+500) and start from a nodeset of the enabled state.
+
+3.2 Transient fallback of the operating point
+---------------------------------------------
+
+ngspice 45 silently falls back to a short transient when an operating point
+fails, and neither ``.options`` nor ``optran 0 0 0 ...`` with a nonzero step
+stops it. ``optran 0 1 1 0 10u 0`` (a step of 0) does, and the operating
+point then fails with an error. Before that was found, the first zero run at
+ss_cold still carried the old setting, fell back to a 10 ps transient and
+was stopped by the balance check (ZA - ZB of 79 mV).
+
+3.3 Power-down current of 30 nA
+-------------------------------
+
+pd at ff_hot read 29.9 nA once the loop started in the on phase. With EN low
+both follower sinks turn off, so ZA and ZB kept their charge near 0.57 V,
+and the OTA pair conducted from them into its clamped tail (14 nA a side
+through the load diode). Clamps on ZA and ZB (XCLE, XCLF in lavref_bias)
+bring it to 0.19 nA.
+
+3.4 Planted fault not caught
+----------------------------
+
+The first stab_fallback fault only forced the fallback. The nodeset then
+gave the fallback a state within a few microvolts of the operating point,
+so stab measured the right margin and the fault was not caught. The fault
+now also removes the starting guess, which leaves a state far from balance.
+Its catch is an error from the bench's own check, which the spec check
+counts as a crash, so the fault runs the stab bench as its command.
+
+3.5 Measures lost after reset
+-----------------------------
+
+In ramp100u the device current saved before the first run was not saved in
+the run after ``reset``, so the peak ratio divided by zero. Each run now sets
+its own save list, which also cut the startup deck from 40 s to 8 s, because
+the 10 ms ramp had been saving every node.

@@ -118,3 +118,51 @@ that covers it in this project.
 ==================================
 
 The runs below were made on the schematic.
+
+The runs below were made on the schematic. Each names the command that made
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Id
+     - Run
+     - Result
+   * - DR1
+     - ``signoff run signoff/lavref.toml`` (enable and tc)
+     - vref_tt 0.507 V at tt, VREF 0.480 to 0.536 V over the corners, tc
+       29.9 ppm/C at tt, 30.9 at ss_cold and 38.8 at ff_hot. Both rows met.
+   * - DR2
+     - ``signoff run signoff/lavref.toml`` (stab), ``make zero``
+     - Phase margin 63.3 deg at tt, 64.4 at ss_cold and 62.0 at ff_hot, with
+       the crossing between 4.4 and 6.0 kHz. With the loop opened at GP, the
+       phase of ZA/GP and of ZB/GP differ by under 0.5 deg at 5 kHz at every
+       corner, and (ZA - ZB)/GP lags its dc phase by 10 deg at 5 kHz and
+       37 to 43 deg at 20 kHz, so no right-half-plane zero sits below the
+       crossing.
+   * - DR3
+     - kick_peak row, ``make kick``
+     - IA peaks at 1.00 to 1.38 times its final value after EN rises. After
+       a 100 us supply ramp at ss_cold, tt at 1.62 V and ss at 70 C and
+       1.62 V, VREF settles within 0.0002% of the EN case and IA peaks at
+       1.47 to 1.61 times its final value.
+   * - DR4
+     - ``tclsh tests/wake_test.tcl``
+     - 17 cases pass, the drifting end and the missing EN edge among them
+       fail as they must.
+   * - DR5
+     - kick_residue row, tc at ff_hot
+     - Under 1e-13 nA out of GP after release at every corner. tc at ff_hot
+       is 38.8 ppm/C.
+   * - DR6
+     - stab_fallback fault
+     - With the starting guess removed and the transient fallback forced
+       back on, stab stops with "operating point not balanced" at ss_cold.
+   * - DR7
+     - mismatch row, ``make mc300``
+     - sigma/mean 0.0092 over 50 seeds and 0.0090 over 300 seeds, against
+       0.0167.
+   * - DR8
+     - wake row at ss_cold
+     - 171.7 us at ss_cold, against 500 us. The model row is open.
