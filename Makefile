@@ -39,7 +39,7 @@ kick:
 
 # shortest benches at the crossings of the specification's ranges
 crossings:
-	for corner in ss_hot_low ff_cold_high sf_tt fs_tt tt_low_hot tt_high_cold ven_low; do \
+	for corner in ss_hot_low ff_cold_high ff_hot_low sf_tt fs_tt tt_low_hot tt_high_cold ven_low ss_cold_low_rc ff_hot_high_rc; do \
 	  for bench in enable pd stab; do $(SIGNOFF) sim $(RUNS) $$bench --corner $$corner; done; \
 	done
 

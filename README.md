@@ -83,7 +83,7 @@ low R and C).
 | Row          | Limit (specification)  | Worst          | Where           | Source    |
 |--------------|------------------------|----------------|-----------------|-----------|
 | vref_tt      | 0.45 to 0.55 V         | 0.507 V        | tt              | schematic |
-| vref         | 0.40 to 0.60 V         | 0.480 to 0.536 V | ff_hot, ss_cold | schematic |
+| vref         | 0.40 to 0.60 V         | 0.480, 0.536 V | ff_hot, ss_cold | schematic |
 | idd_on       | at most 200 nA         | 144.6 nA       | tt              | schematic |
 | wake         | at most 500 us         | 171.7 us       | ss_cold         | schematic |
 | idd_off      | at most 10 nA          | 0.19 nA        | ff_hot, 70 C, 1.98 V | schematic |
@@ -106,7 +106,7 @@ also on the schematic.
 | Run                | Result                                                                  |
 |--------------------|-------------------------------------------------------------------------|
 | `make mc300`       | sigma/mean 0.0090 over 300 seeds (sigma 4.6 mV), VREF 0.495 to 0.519 V  |
-| `make crossings`   | enable, pd and stab met every row at ss 70 C 1.62 V, ff 0 C 1.98 V, sf, fs, tt 1.62 V 70 C, tt 1.98 V 0 C and EN at 1.62 V with VDD 1.98 V |
+| `make crossings`   | enable, pd and stab met every row at ss 70 C 1.62 V, ff 0 C 1.98 V, ff 70 C 1.62 V, sf, fs, tt 1.62 V 70 C, tt 1.98 V 0 C, EN at 1.62 V with VDD 1.98 V, and ss_cold and ff_hot with the opposite R and C corner |
 | `make kick`        | 100 us ramp at ss_cold, tt 1.62 V and ss 70 C 1.62 V: VREF within 0.0002% of the EN case, IA peak 1.47 to 1.61 I |
 | `make zero`        | A and B paths within 0.5 deg of each other at 5 kHz at every corner, no right-half-plane zero |
 
