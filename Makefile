@@ -17,7 +17,7 @@ test: measure-tests signoff
 
 measure-tests:
 	tclsh tests/wake_test.tcl
-	tclsh tests/tian_test.tcl
+	tclsh tests/measure_test.tcl
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

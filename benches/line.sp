@@ -19,22 +19,9 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .include benches/opcheck.inc
 
 .control
-* sweep, each point checked the same way
 dc vdd 1.62 1.98 0.02
-let balance = abs(v(xdut.za) - v(xdut.zb))
-if vecmax(balance) > 2m
-  echo "Error: a sweep point is not balanced, ZA - ZB over 2 mV"
-  quit 1
-end
-if vecmin(abs(i(vdd))) < 20n
-  echo "Error: a sweep point is in the zero-current state"
-  quit 1
-end
-if vecmax(abs(i(vdd))) > 1u
-  echo "Error: a sweep point is in the high-current state"
-  quit 1
-end
-let dvref_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1e3
-print dvref_mv
 .endc
+
+.include benches/sweepcheck.inc
+.include benches/dvref.inc
 .end

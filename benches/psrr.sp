@@ -19,11 +19,8 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .include benches/opcheck.inc
 
 .control
-* rejection at 1 kHz
 ac dec 20 10 1meg
-let gain = abs(v(vref))
-meas ac gain_1k find gain at=1k
-let db_1k = -20 * log10(gain_1k)
-print db_1k
 .endc
+
+.include benches/db1k.inc
 .end

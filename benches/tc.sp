@@ -19,25 +19,9 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .include benches/opcheck.inc
 
 .control
-* sweep, each point checked the same way
 dc temp 0 70 5
-let balance = abs(v(xdut.za) - v(xdut.zb))
-if vecmax(balance) > 2m
-  echo "Error: a sweep point is not balanced, ZA - ZB over 2 mV"
-  quit 1
-end
-if vecmin(abs(i(vdd))) < 20n
-  echo "Error: a sweep point is in the zero-current state"
-  quit 1
-end
-if vecmax(abs(i(vdd))) > 1u
-  echo "Error: a sweep point is in the high-current state"
-  quit 1
-end
-let vmax = vecmax(v(vref))
-let vmin = vecmin(v(vref))
-let vmean = mean(v(vref))
-let ppm = (vmax - vmin) / (vmean * 70) * 1e6
-print ppm vmax vmin
 .endc
+
+.include benches/sweepcheck.inc
+.include benches/ppm.inc
 .end

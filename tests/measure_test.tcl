@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# tian_test.tcl   tests of the loop-gain measurement
+# measure_test.tcl   tests of the measurements written in the benches
 # ------------------------------------------------------------------------------
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
@@ -7,7 +7,7 @@ set cases  [file join $root tests cases]
 set misses [file join $root tests misses]
 
 if {[auto_execok ngspice] eq ""} {
-    puts stderr "tian_test.tcl: ngspice is not on PATH"
+    puts stderr "measure_test.tcl: ngspice is not on PATH"
     exit 2
 }
 
@@ -45,23 +45,62 @@ proc near {what values name expected tolerance} {
 # Cases
 # ------------------------------------------------------------------------------
 
-proc case_one_pole {} {
+proc absent {what values name} {
+    if {[dict exists $values $name]} {
+        error "$what: $name printed as [dict get $values $name]"
+    }
+}
+
+# loop gain and phase margin, tian.inc
+proc case_tian_one_pole {} {
     set values [figures tian_one_pole.sp]
     near "one pole" $values pm_deg 90.06 0.3
     near "one pole" $values ugf_hz 1.0e6 1.0e4
 }
 
-proc case_two_pole {} {
+proc case_tian_two_pole {} {
     set values [figures tian_two_pole.sp]
     near "two poles" $values pm_deg 51.90 0.3
     near "two poles" $values ugf_hz 786.2e3 7.9e3
 }
 
-proc case_no_crossing {} {
-    set values [figures tian_no_crossing.sp]
-    if {[dict exists $values pm_deg]} {
-        error "no crossing: pm_deg printed as [dict get $values pm_deg]"
-    }
+proc case_tian_no_crossing {} {
+    absent "no crossing" [figures tian_no_crossing.sp] pm_deg
+}
+
+# box-method temperature coefficient, ppm.inc
+proc case_ppm_rising {} {
+    near "rising" [figures ppm_rising.sp] ppm 199.68 0.2
+}
+
+proc case_ppm_falling {} {
+    near "falling" [figures ppm_falling.sp] ppm 200.32 0.2
+}
+
+proc case_ppm_bow {} {
+    near "bow" [figures ppm_bow.sp] ppm 34.967 0.05
+}
+
+proc case_ppm_no_vref {} {
+    absent "no vref" [figures ppm_no_vref.sp] ppm
+}
+
+# line, dvref.inc
+proc case_dvref_rising {} {
+    near "rising" [figures dvref_rising.sp] dvref_mv 3.6 0.01
+}
+
+proc case_dvref_falling {} {
+    near "falling" [figures dvref_falling.sp] dvref_mv 7.2 0.01
+}
+
+# supply rejection, db1k.inc
+proc case_db1k_lowpass {} {
+    near "low-pass" [figures db1k_lowpass.sp] db_1k 40.00 0.05
+}
+
+proc case_db1k_gain {} {
+    near "gain" [figures db1k_gain.sp] db_1k -20.00 0.05
 }
 
 # ------------------------------------------------------------------------------
@@ -83,18 +122,24 @@ if {[file exists $misses]} {
 set passed 0
 set failed 0
 set status 0
-foreach name {one_pole two_pole no_crossing} {
+set names {
+    tian_one_pole tian_two_pole tian_no_crossing
+    ppm_rising ppm_falling ppm_bow ppm_no_vref
+    dvref_rising dvref_falling
+    db1k_lowpass db1k_gain
+}
+foreach name $names {
     if {[catch {case_$name} message]} {
         incr failed
-        if {[lsearch -exact $expected_misses tian_$name] >= 0} {
-            puts "miss tian_$name"
+        if {[lsearch -exact $expected_misses $name] >= 0} {
+            puts "miss $name"
         } else {
-            puts "FAIL tian_$name: $message"
+            puts "FAIL $name: $message"
             set status 1
         }
     } else {
         incr passed
-        puts "pass tian_$name"
+        puts "pass $name"
     }
 }
 puts "$passed passed, $failed failed"

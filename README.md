@@ -135,12 +135,13 @@ transient operating point off, so a failed operating point is an error, and
 they stop on an operating point that is not balanced or sits in the zero- or
 high-current state. Each prints its operating point's VREF and supply current.
 
-The two measurements that the project writes have their own tests in
-`tests/`, with inputs in `tests/cases/`: `wake_test.tcl` (known rises,
-overshoot, drifting end, missing EN edge, garbled and missing files) and
-`tian_test.tcl` (one- and two-pole loops with known margins, and a loop with
-no crossing, which must give no figure). Planted faults (`tests/faults/`) are
-listed as `[[fault]]` entries.
+The measurements that the project writes have their own tests in `tests/`,
+with inputs in `tests/cases/`. `wake_test.tcl` covers the final value and
+wake-up time (known rises, an overshoot, a drifting end, a missing EN edge,
+garbled and missing files). `measure_test.tcl` runs the loop gain, the box
+method, the line span and the rejection at 1 kHz (`benches/*.inc`) on small
+circuits with known answers, in both directions of slope, and on inputs that
+must give no figure. Planted faults (`tests/faults/`) are listed as `[[fault]]` entries.
 
 ## 4. Use
 
