@@ -27,22 +27,10 @@ save v(en) v(vref) i(vdd) @m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id]
 run
 
-* supply current over the last 100 us
-meas tran idd_avg avg i(vdd) from=1460u to=1560u
-let idd_na = abs(idd_avg) * 1e9
-print idd_na
-
-* peak of leg IA against its final value
-let ia = abs(@m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id])
-meas tran ia_final avg ia from=1460u to=1560u
-meas tran ia_peak max ia from=20u to=1560u
-let ia_peak_ratio = ia_peak / ia_final
-print ia_peak_ratio
-
-* what the released start-up still takes out of GP, through its GP switch
-meas tran ikick_avg avg @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id] from=1460u to=1560u
-let ikick_na = abs(ikick_avg) * 1e9
-print ikick_na
+* inputs of figures.inc
+let supply  = -i(vdd)
+let leg     = abs(@m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id])
+let residue = @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id]
 
 * record for wake.tcl
 set wr_singlescale
@@ -50,4 +38,6 @@ set wr_vecnames
 option numdgt=7
 wrdata wake.dat v(en) v(vref)
 .endc
+
+.include benches/figures.inc
 .end

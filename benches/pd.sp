@@ -24,11 +24,9 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 save v(vref) i(vdd)
 run
 
-* idle current and VREF, 400 us after EN fell
-meas tran idd_avg avg i(vdd) from=1000u to=1200u
-meas tran vref_end avg v(vref) from=1000u to=1200u
-let idd_na  = abs(idd_avg) * 1e9
-let vref_mv = vref_end * 1e3
-print idd_na vref_mv
+* idle current, the tail of the run is 500 to 600 us after EN fell
+let supply = -i(vdd)
 .endc
+
+.include benches/tail.inc
 .end

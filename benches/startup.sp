@@ -44,9 +44,7 @@ save v(vref)
 tran 5u 11.5m 0 5u
 meas tran vref_10m avg v(vref) from=11.4m to=11.5m
 
-* each tran is its own plot, so the measures are named with their plot
-let err10u_pct = abs(tran2.vref_10u - tran1.vref_en) / tran1.vref_en * 100
-let err10m_pct = abs(tran3.vref_10m - tran1.vref_en) / tran1.vref_en * 100
-print err10u_pct err10m_pct
 .endc
+
+.include benches/ramp_error.inc
 .end

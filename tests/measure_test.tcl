@@ -94,6 +94,26 @@ proc case_dvref_falling {} {
     near "falling" [figures dvref_falling.sp] dvref_mv 7.2 0.01
 }
 
+# enable figures, figures.inc
+proc case_figures_known {} {
+    set values [figures figures_known.sp]
+    near "known" $values idd_na 150 0.5
+    near "known" $values vref_mv 500 0.1
+    near "known" $values ia_peak_ratio 2.0 0.01
+    near "known" $values ikick_na 0.05 0.001
+}
+
+proc case_figures_no_edge {} {
+    absent "no edge" [figures figures_no_edge.sp] ia_peak_ratio
+}
+
+# error after the supply ramps, ramp_error.inc
+proc case_ramp_error_known {} {
+    set values [figures ramp_error_known.sp]
+    near "known" $values err10u_pct 0.5 0.001
+    near "known" $values err10m_pct 2.0 0.001
+}
+
 # supply rejection, db1k.inc
 proc case_db1k_lowpass {} {
     near "low-pass" [figures db1k_lowpass.sp] db_1k 40.00 0.05
@@ -126,6 +146,8 @@ set names {
     tian_one_pole tian_two_pole tian_no_crossing
     ppm_rising ppm_falling ppm_bow ppm_no_vref
     dvref_rising dvref_falling
+    figures_known figures_no_edge
+    ramp_error_known
     db1k_lowpass db1k_gain
 }
 foreach name $names {

@@ -139,7 +139,8 @@ The measurements that the project writes have their own tests in `tests/`,
 with inputs in `tests/cases/`. `wake_test.tcl` covers the final value and
 wake-up time (known rises, an overshoot, a drifting end, a missing EN edge,
 garbled and missing files). `measure_test.tcl` runs the loop gain, the box
-method, the line span and the rejection at 1 kHz (`benches/*.inc`) on small
+method, the line span, the rejection at 1 kHz, the supply, kick and residue
+figures of enable and pd, and the ramp errors (`benches/*.inc`) on small
 circuits with known answers, in both directions of slope, and on inputs that
 must give no figure. Planted faults (`tests/faults/`) are listed as `[[fault]]` entries.
 
