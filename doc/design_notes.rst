@@ -101,3 +101,31 @@ In ramp100u the device current saved before the first run was not saved in
 the run after ``reset``, so the peak ratio divided by zero. Each run now sets
 its own save list, which also cut the startup deck from 40 s to 8 s, because
 the 10 ms ramp had been saving every node.
+
+4. Output stage
+===============
+
+4.1 VREF low and the flat point off centre
+------------------------------------------
+
+With ideal kicks standing in for the start-up, the first cut gave 0.487 V at
+tt and its temperature curves had their flat point near 20 C, so the box
+figure came from one side of the bow (55 ppm/C at tt in tc). The vth0 - kt1
+intercepts predicted 0.47 V, but the unequal mobility exponents of the core
+strings, M11 and M9 add T ln T terms, so the intercepts alone do not place
+VREF. Moving M9 to the L 2-4 bin raised VREF by only 5 mV, and a wider M10
+lowered it. M11 moved to the L 1-2 bin (two strings of two, W 7.5 um, L 1.5
+um) raised the flat VREF by about 25 mV, and three M9 devices with a sink
+of four units put the flat point near 35 C. tc is now 29.9 ppm/C at tt.
+
+4.2 Output-stage mismatch
+-------------------------
+
+The first cut's output devices alone gave about 3.6 mV of VREF sigma (ideal
+leg currents, 50 seeds), against 2 mV in the budget. Most of it is the
+ratio of the node B sink to the NW diode, which sets the current of M9. A
+sink of four units lets M9 carry I instead of I/2, which halves the gain of
+that ratio error, and the stage's own share fell to about 2.4 mV. The whole
+macro reads sigma/mean 0.0092 (50 seeds) against 0.0167, so the rest of the
+budget was left as it is. A larger NW diode would cut the share further but
+changes the OTA tail current unless the mirror leg IO3 grows with it.

@@ -86,14 +86,15 @@ that covers it in this project.
      - An .ac or .dc bench whose operating point fails falls back silently
        to the state at the end of a short transient, mid-kick, and is judged
        on it.
-     - ngspice 45 has no switch that turns the transient fallback off. The
-       benches cut the fallback to 10 ps and then check the operating point
-       (ZA - ZB within 2 mV, supply current over 20 nA) and every sweep
-       point, and stop with an error otherwise. Each prints its operating
-       point's VREF and supply current.
-     - benches/opcheck.inc in tc, line and psrr, and the same check in stab.
-       The planted copy of stab with the fallback forced is not built yet
-       and is listed in signoff/pending.
+     - The .dc and .ac benches turn the fallback off (``optran 0 1 1 0 10u
+       0``, whose step of 0 disables it), so a failed operating point is an
+       error. They also check the operating point (ZA - ZB within 2 mV,
+       supply current between 20 nA and 1 uA) and every sweep point, and
+       stop with an error otherwise. Each prints its operating point's VREF
+       and supply current.
+     - benches/opcheck.inc and benches/sweepcheck.inc in tc, line and psrr,
+       the same check in stab, and the stab_fallback fault, a copy of stab
+       with the fallback forced, which must stop at ss_cold.
    * - DR7
      - moderate
      - With the kit's pair constants, an OTA offset in the loop and an IA:IB
