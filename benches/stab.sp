@@ -22,7 +22,8 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 * transient fallback off
 * A step of 0 turns ngspice's transient operating point off, so an op that
 * fails is an error. The checks below also stop a run that converged on the
-* zero-current state or on the high state near 2 uA (VREF near 0.9 V).
+* zero-current state, or on the high state of 3 to 5 uA (VREF near 1 V) that
+* the dc solution can find under some mismatch draws.
 optran 0 1 1 0 10u 0
 
 * operating point at the corner temperature

@@ -129,3 +129,23 @@ that ratio error, and the stage's own share fell to about 2.4 mV. The whole
 macro reads sigma/mean 0.0092 (50 seeds) against 0.0167, so the rest of the
 budget was left as it is. A larger NW diode would cut the share further but
 changes the OTA tail current unless the mirror leg IO3 grows with it.
+
+5. Open findings
+================
+
+5.1 Second operating point under mismatch
+-----------------------------------------
+
+An operating point at tt with the kit's mismatch on (seeds 1 to 16, EN tied
+high, a nodeset near the enabled state) landed in a high state for seeds 5,
+6, 10 and 14: GP near 0.15 V, IA and IB within 0.3 V of VDD, ZA and ZB near
+1 V, VREF 1.00 to 1.07 V and 3.5 to 4.8 uA. A 1 ms transient started from
+that point stays there, so it is a stable state of the circuit. At that
+level the OTA's input pair sits near 1 V with its tail current raised by NW,
+the output-side device is in triode and holds GP down, and the loop's sign
+is lost. The same search without mismatch converged on the normal state at
+tt, ss_cold and ff_hot. The EN rise (300 seeds, ``make mc300``) and a 10 us
+supply ramp for seeds 5, 6, 10 and 14 all reach the normal state. The cause
+of the split between seeds is not yet known. The state is listed in
+signoff/pending until the OTA's range or a bound on GP removes it, and the
+dc and ac benches stop on it rather than judge it.
