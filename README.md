@@ -176,4 +176,8 @@ later grade with the four-bit trim brings them.
 prints it. Today these are the model (and with it the model_wake row and the
 circuit fault that must move a model figure), the layout of the core and of
 the other blocks with DRC, LVS and extracted re-simulation (and with it the
-layout fault), and the datasheet.
+layout fault), and the datasheet. One design finding is open too. Under some
+mismatch draws the circuit has a second stable state near 1 V and 4 uA,
+where the OTA's input pair is in triode. The EN rise over 300 seeds and the
+supply ramps reach the normal state, and the dc and ac benches stop on the
+high state rather than judge it.
