@@ -140,10 +140,11 @@ An operating point at tt with the kit's mismatch on (seeds 1 to 16, EN tied
 high, a nodeset near the enabled state) landed in a high state for seeds 5,
 6, 10 and 14: GP near 0.15 V, IA and IB within 0.3 V of VDD, ZA and ZB near
 1 V, VREF 1.00 to 1.07 V and 3.5 to 4.8 uA. A 1 ms transient started from
-that point stays there, so it is a stable state of the circuit. At that
-level the OTA's input pair sits near 1 V with its tail current raised by NW,
-the output-side device is in triode and holds GP down, and the loop's sign
-is lost. The same search without mismatch converged on the normal state at
+that point stays there, so it is a stable state of the circuit. In it
+(seed 5) both input devices of the OTA have their gates near 1 V and sit in
+deep triode, so OD, GP and the tail node all rest at 0.15 V. The load pfets
+then carry 340 nA each into a tail biased from NW at 0.42 V, because the
+mirror leg IO3 runs at 340 nA with GP that low, and the loop's sign is lost. The same search without mismatch converged on the normal state at
 tt, ss_cold and ff_hot. The EN rise (300 seeds, ``make mc300``) and a 10 us
 supply ramp for seeds 5, 6, 10 and 14 all reach the normal state. The cause
 of the split between seeds is not yet known. The state is listed in
