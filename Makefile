@@ -6,7 +6,7 @@ CONFIG  := signoff/lavref.toml
 RUNS    := runs/lavref_runs.toml
 SIGNOFF := signoff
 
-.PHONY: all test measure-tests signoff zero kick crossings mc300 clean
+.PHONY: all test measure-tests signoff openloop zero kick crossings mc300 clean
 
 # enable bench at typical
 all:
@@ -25,6 +25,10 @@ signoff:
 # ------------------------------------------------------------------------------
 # Runs outside CI
 # ------------------------------------------------------------------------------
+
+# core alone: loop current where ZA = ZB, with ideal branch currents
+openloop:
+	$(SIGNOFF) sim $(RUNS) openloop --corner tt
 
 # loop zero: ZA and ZB against GP with the loop opened
 zero:

@@ -12,8 +12,9 @@ the schematic unless a note says otherwise.
 1.1 Loop current far from the plan
 ----------------------------------
 
-The first open-loop run of the core (ideal branch currents, ZA - ZB swept
-against I) with M3 as three series units, K6/K3 = 4 and K1 K5 / K2 K4 = 16
+The first open-loop run of the core (the deck of ``make openloop`` on an
+earlier netlist, ideal branch currents, ZA - ZB swept against I) with M3 as
+three series units, K6/K3 = 4 and K1 K5 / K2 K4 = 16
 crossed at 6.4 nA at 27 C, not the planned 15 nA. M3 and M6 sit in moderate
 inversion, where VGS3 - VGS6 grows more slowly with I than the square law
 says. Four series units and a subthreshold ratio of 49 (M1 and M5 seven

@@ -28,7 +28,7 @@
 *   runs at an inversion coefficient near 4. The moderate-inversion
 *   correction lowers I from the square-law figure. The open-loop crossing
 *   of ZA - ZB, with ideal branch currents, is 17.3 nA at 0 C, 18.1 nA at
-*   27 C and 19.8 nA at 70 C (typical models).
+*   27 C and 19.8 nA at 70 C (typical models, make openloop).
 *
 * Loop sign
 *   ZA - ZB = (VGS3 - VGS6) - UT ln 49 rises with I above the operating point

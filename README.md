@@ -159,6 +159,7 @@ line is `SIGNOFF OPEN`.
 | `make mc300`     | 300 mismatch seeds at tt                                      |
 | `make crossings` | enable, pd and stab at the crossings of the ranges            |
 | `make kick`      | enable and a 100 us supply ramp at the hard start-up corners  |
+| `make openloop`  | loop current of the core alone, with ideal branch currents    |
 | `make zero`      | ZA and ZB against GP with the loop opened                     |
 
 CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and
