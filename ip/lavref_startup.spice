@@ -9,12 +9,12 @@
 *   XLM is eight nfet_01v8_lvt in series with their gates on ENI. DIODE sits
 *   only 0.5 to 1 V up, so the stack is in triode and Ik goes as
 *   uCox (VDD - VT) VDIODE, while the loop gives I = alpha uCox UT^2. Both carry
-*   uCox, so Ik/I moves by less than two over the corners (Ik from a DC run of
-*   the stack, I from lavref_bias):
-*     ss, 0 C, 1.62 V    Ik 250 nA   I 15 nA   IA while kicking 0.94 I
-*     tt, 27 C, 1.8 V    Ik 380 nA   I 18 nA   IA while kicking 1.17 I
-*     ff, 70 C, 1.98 V   Ik 490 nA   I 22 nA   IA while kicking 1.22 I
-*     ff, 0 C, 1.98 V    Ik 630 nA   I 20 nA   IA while kicking 1.6 I
+*   uCox, so Ik/I moves by less than two over the corners (means over 35 to
+*   45 us of an EN rise at 20 us, schematic):
+*     ss, 0 C, 1.62 V    Ik 250 nA   I 15 nA   IA while kicking 0.90 I
+*     tt, 27 C, 1.8 V    Ik 380 nA   I 18 nA   IA while kicking 1.13 I
+*     ff, 70 C, 1.98 V   Ik 490 nA   I 22 nA   IA while kicking 1.20 I
+*     ff, 0 C, 1.98 V    Ik 630 nA   I 20 nA   IA while kicking 1.64 I
 *   No leg exceeds 2 I while GP is held, so ZA stays inside the OTA's range.
 *
 * Release
