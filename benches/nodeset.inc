@@ -6,7 +6,7 @@
 * sweep at 70 C). The dc and ac benches raise the limits and start Newton
 * from the enabled state (tt, 27 C values).
 .option itl1=1000 itl2=2000
-.nodeset v(xdut.gp)=0.74 v(xdut.ia)=0.98 v(xdut.ib)=0.92 v(xdut.xbias.va)=0.62
+.nodeset v(xdut.ia)=0.98 v(xdut.ib)=0.92 v(xdut.xbias.va)=0.62
 + v(xdut.nb)=0.52 v(xdut.za)=0.57 v(xdut.zb)=0.57 v(xdut.nw)=0.29
 + v(xdut.io1)=0.56 v(xdut.io3)=0.29 v(vref)=0.51 v(xdut.xout.b)=0.18
 + v(xdut.xota.od)=0.74 v(xdut.xota.tail)=0.26

@@ -92,9 +92,10 @@ that covers it in this project.
        supply current between 20 nA and 1 uA) and every sweep point, and
        stop with an error otherwise. Each prints its operating point's VREF
        and supply current.
-     - benches/opcheck.inc and benches/sweepcheck.inc in tc, line and psrr,
-       the same check in stab, and the stab_fallback fault, a copy of stab
-       with the fallback forced, which must stop at ss_cold.
+     - benches/opcheck.inc in tc, line, psrr, stab and zero, with
+       benches/sweepcheck.inc on every sweep point, and the stab_fallback
+       fault, a copy with the fallback forced, which must stop stab at
+       ss_cold.
    * - DR7
      - moderate
      - With the kit's pair constants, an OTA offset in the loop and an IA:IB
