@@ -1,0 +1,298 @@
+# ------------------------------------------------------------------------------
+# lavref_lib.tcl   device cells, placement and straight wires in Magic
+# ------------------------------------------------------------------------------
+# Sourced by the cell scripts inside Magic started with the kit's rc file,
+# from the folder where the cells are saved. Coordinates are in um. A device cell is drawn once by the kit's generator
+# and placed as instances, and lavref::place returns the pin boxes of the
+# placed instance, so the cell scripts route to geometry that Magic drew.
+
+namespace eval lavref {
+    variable pins   [dict create]
+    variable count  0
+    variable prefix ""
+}
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+
+# Draw one kit device into a cell of its own and return the cell's name.
+# type is the model name without its prefix (nfet_01v8, nfet_01v8_lvt,
+# pfet_01v8). options override the generator's defaults (topc, botc, guard).
+# The cell's name starts with lavref::prefix, so that two drawn blocks never
+# define one device cell twice.
+proc lavref::device {type w l {options {}}} {
+    variable pins
+    variable prefix
+
+    set name [string map {. p} "${prefix}${type}_w${w}_l${l}"]
+    foreach key [lsort [dict keys $options]] {
+        append name _ $key [dict get $options $key]
+    }
+    if {[dict exists $pins $name]} {
+        return $name
+    }
+
+    set parent [cellname list self]
+    set base [sky130::sky130_fd_pr__${type}_defaults]
+    set parameters [dict merge $base {guard 0} [dict create w $w l $l nf 1] $options]
+    load $name -quiet
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${type}_draw $parameters
+    save $name
+    dict set pins $name [pin_boxes $name.mag $l]
+    if {$parent ne ""} {
+        load $parent -quiet
+    }
+    return $name
+}
+
+# metal1 shapes of a saved device cell, merged, sorted into pins
+proc lavref::pin_boxes {path l} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set unit 0.01
+    set layer ""
+    set boxes {}
+    set extent {}
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set rect [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+                [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
+            if {$layer eq "metal1"} {
+                lappend boxes $rect
+            }
+            if {$layer ne "checkpaint"} {
+                set extent [union $extent $rect]
+            }
+        }
+    }
+
+    # touching rectangles belong to one shape
+    set shapes {}
+    foreach rect $boxes {
+        set merged $rect
+        set rest {}
+        foreach shape $shapes {
+            if {[touch $shape $merged]} {
+                set merged [union $shape $merged]
+            } else {
+                lappend rest $shape
+            }
+        }
+        set shapes [lappend rest $merged]
+    }
+    # a second pass joins shapes that met only through a later rectangle
+    set changed 1
+    while {$changed} {
+        set changed 0
+        set result {}
+        foreach shape $shapes {
+            set joined 0
+            for {set index 0} {$index < [llength $result]} {incr index} {
+                if {[touch [lindex $result $index] $shape]} {
+                    lset result $index [union [lindex $result $index] $shape]
+                    set joined 1
+                    set changed 1
+                    break
+                }
+            }
+            if {!$joined} {
+                lappend result $shape
+            }
+        }
+        set shapes $result
+    }
+
+    # The gate spans |x| < l/2, so the diffusion stripes lie outside it and
+    # the poly pads above or below it. A shape around the origin is a ring.
+    set result [dict create extent $extent]
+    foreach shape $shapes {
+        lassign $shape x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set yc [expr {($y1 + $y2) / 2.0}]
+        if {$x1 < 0 && $x2 > 0 && $y1 < 0 && $y2 > 0} {
+            set key ring
+        } elseif {$xc < -$l / 2.0} {
+            set key s
+        } elseif {$xc > $l / 2.0} {
+            set key d
+        } elseif {$yc > 0} {
+            set key gt
+        } else {
+            set key gb
+        }
+        dict set result $key $shape
+    }
+    return $result
+}
+
+proc lavref::union {a b} {
+    if {$a eq ""} {
+        return $b
+    }
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+        [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+proc lavref::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+# orientation as Magic's getcell takes it: 0 90 180 270 h v
+proc lavref::transform {orientation x y} {
+    switch -- $orientation {
+        0   {return [list $x $y]}
+        90  {return [list $y [expr {-$x}]]}
+        180 {return [list [expr {-$x}] [expr {-$y}]]}
+        270 {return [list [expr {-$y}] $x]}
+        h   {return [list [expr {-$x}] $y]}
+        v   {return [list $x [expr {-$y}]]}
+        default {error "unknown orientation $orientation"}
+    }
+}
+
+proc lavref::transform_box {orientation rect} {
+    lassign $rect x1 y1 x2 y2
+    lassign [transform $orientation $x1 $y1] ax ay
+    lassign [transform $orientation $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+        [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
+}
+
+# Place a device cell with the lower left of its extent at (x, y). Returns a
+# dict of the pin boxes in the parent (s, d, gt, gb, ring where drawn) and
+# its extent.
+proc lavref::place {cell x y {orientation 0}} {
+    variable pins
+    variable count
+
+    set boxes [dict get $pins $cell]
+    lassign [transform_box $orientation [dict get $boxes extent]] ex1 ey1
+    set dx [expr {$x - $ex1}]
+    set dy [expr {$y - $ey1}]
+
+    # Magic aligns the instance's bounding box, which is the extent above
+    box values 0 0 0 0
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$orientation eq "0"} {
+        getcell $cell
+    } else {
+        getcell $cell $orientation
+    }
+    incr count
+
+    set result [dict create]
+    dict for {key rect} $boxes {
+        lassign [transform_box $orientation $rect] x1 y1 x2 y2
+        dict set result $key [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return $result
+}
+
+# centre of a pin box
+proc lavref::centre {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Wires, vias, taps and labels
+# ------------------------------------------------------------------------------
+
+proc lavref::paint_box {layer x1 y1 x2 y2} {
+    box values 0 0 0 0
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# horizontal and vertical wires on their centre lines
+proc lavref::hwire {layer y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    paint_box $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
+        [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc lavref::vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
+        [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# Contact squares at their smallest legal size, centred on (x, y). Magic
+# cuts them and paints the metal on both sides. The metals are widened in x
+# for the larger end enclosure of via1 and via2 and for the minimum area of
+# metal1 and metal2 pads.
+proc lavref::via {kind x y} {
+    lassign [dict get {
+        mcon {0.23 {metal1 0.29 0.29}}
+        via1 {0.26 {metal1 0.32 0.26 metal2 0.32 0.26}}
+        via2 {0.28 {metal2 0.36 0.28 metal3 0.38 0.32}}
+        via3 {0.32 {metal3 0.38 0.32 metal4 0.38 0.32}}
+    } $kind] size metals
+    set half [expr {$size / 2.0}]
+    paint_box $kind [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+    foreach {layer width height} $metals {
+        set hx [expr {$width / 2.0}]
+        set hy [expr {$height / 2.0}]
+        paint_box $layer [expr {$x - $hx}] [expr {$y - $hy}] \
+            [expr {$x + $hx}] [expr {$y + $hy}]
+    }
+}
+
+# stack of vias from metal1 up to the named metal
+proc lavref::stack {top x y} {
+    set kinds [dict get {metal2 {via1} metal3 {via1 via2} metal4 {via1 via2 via3}} $top]
+    foreach kind $kinds {
+        via $kind $x $y
+    }
+}
+
+# Substrate tap strip from x1 to x2 centred on y, with local interconnect
+# and metal1 over it. The tap is 0.5 um tall, so its contacts keep the
+# 0.12 um diffusion surround in the strip's direction of travel.
+proc lavref::tap {kind y x1 x2} {
+    lassign [dict get {p {psd psc} n {nsd nsc}} $kind] diffusion contact
+    set left  [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    paint_box $diffusion $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    paint_box $contact [expr {$left + 0.12}] [expr {$y - 0.085}] \
+        [expr {$right - 0.12}] [expr {$y + 0.085}]
+    paint_box locali [expr {$left + 0.04}] [expr {$y - 0.17}] \
+        [expr {$right - 0.04}] [expr {$y + 0.17}]
+    paint_box mcon [expr {$left + 0.12}] [expr {$y - 0.085}] \
+        [expr {$right - 0.12}] [expr {$y + 0.085}]
+    paint_box metal1 [expr {$left + 0.06}] [expr {$y - 0.16}] \
+        [expr {$right - 0.06}] [expr {$y + 0.16}]
+}
+
+# Port label on metal at (x, y), in the order the ports are made
+proc lavref::pin {name layer x y} {
+    box values 0 0 0 0
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# Save the edit cell and write its GDS.
+proc lavref::finish {cell gds} {
+    select top cell
+    save $cell
+    gds write $gds
+}
