@@ -17,10 +17,15 @@ if {[info exists env(LAVREF_CELLS)]} {
 
 set status 0
 foreach cell $cells {
+    # a stale .mag would be read in under the new drawing
+    file delete -force [file join $build_folder $cell]
     file mkdir [file join $build_folder $cell]
     cd [file join $build_folder $cell]
     set lavref::prefix ${cell}_
+    set lavref::top $cell
     if {[catch {
+        load $cell -quiet
+        select clear
         source [file join $source_folder $cell.tcl]
         lavref::draw_$cell
         lavref::finish $cell [file join $build_folder $cell.gds]

@@ -10,6 +10,7 @@ namespace eval lavref {
     variable pins   [dict create]
     variable count  0
     variable prefix ""
+    variable top    ""
 }
 
 # ------------------------------------------------------------------------------
@@ -20,10 +21,11 @@ namespace eval lavref {
 # type is the model name without its prefix (nfet_01v8, nfet_01v8_lvt,
 # pfet_01v8). options override the generator's defaults (topc, botc, guard).
 # The cell's name starts with lavref::prefix, so that two drawn blocks never
-# define one device cell twice.
+# define one device cell twice. Magic's edit cell is then lavref::top again.
 proc lavref::device {type w l {options {}}} {
     variable pins
     variable prefix
+    variable top
 
     set name [string map {. p} "${prefix}${type}_w${w}_l${l}"]
     foreach key [lsort [dict keys $options]] {
@@ -33,7 +35,6 @@ proc lavref::device {type w l {options {}}} {
         return $name
     }
 
-    set parent [cellname list self]
     set base [sky130::sky130_fd_pr__${type}_defaults]
     set parameters [dict merge $base {guard 0} [dict create w $w l $l nf 1] $options]
     load $name -quiet
@@ -41,8 +42,8 @@ proc lavref::device {type w l {options {}}} {
     sky130::sky130_fd_pr__${type}_draw $parameters
     save $name
     dict set pins $name [pin_boxes $name.mag $l]
-    if {$parent ne ""} {
-        load $parent -quiet
+    if {$top ne ""} {
+        load $top -quiet
     }
     return $name
 }
@@ -175,8 +176,8 @@ proc lavref::transform_box {orientation rect} {
 }
 
 # Place a device cell with the lower left of its extent at (x, y). Returns a
-# dict of the pin boxes in the parent (s, d, gt, gb, ring where drawn) and
-# its extent.
+# dict of the pin boxes in the parent (s, d, gt, gb where drawn) and its
+# extent. A guard ring is drawn in local interconnect only, so it has no pin.
 proc lavref::place {cell x y {orientation 0}} {
     variable pins
     variable count
@@ -242,7 +243,7 @@ proc lavref::via {kind x y} {
     lassign [dict get {
         mcon {0.23 {metal1 0.29 0.29}}
         via1 {0.26 {metal1 0.32 0.26 metal2 0.32 0.26}}
-        via2 {0.28 {metal2 0.36 0.28 metal3 0.38 0.32}}
+        via2 {0.28 {metal2 0.40 0.30 metal3 0.40 0.40}}
         via3 {0.32 {metal3 0.38 0.32 metal4 0.38 0.32}}
     } $kind] size metals
     set half [expr {$size / 2.0}]
