@@ -19,6 +19,11 @@ vprb gp gpo dc 0 ac 1
 iprb 0  gp  dc 0 ac 0
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+* iteration limits
+* At 0 C the Schmitt trigger of the start-up needs more Newton iterations
+* than the defaults, both for the operating point and from one sweep point
+* to the next.
+.option itl1=1000 itl2=2000
 .include benches/nodeset.inc
 .include benches/opcheck.inc
 

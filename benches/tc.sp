@@ -15,6 +15,11 @@ xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdut vdd 0 en vref lavref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+* iteration limits
+* At 0 C the Schmitt trigger of the start-up needs more Newton iterations
+* than the defaults, both for the operating point and from one sweep point
+* to the next.
+.option itl1=1000 itl2=2000
 .include benches/nodeset.inc
 .include benches/opcheck.inc
 

@@ -16,7 +16,9 @@ namespace eval wake {
 # Record
 # ------------------------------------------------------------------------------
 
-proc wake::read_record {path} {
+# Columns are named as in the header, and each list in the result is keyed
+# by its name without the v( ) of a node voltage (time, en, vref, vdd).
+proc wake::read_record {path {wanted {time v(en) v(vref)}}} {
     variable number
 
     if {![file isfile $path]} {
@@ -41,19 +43,23 @@ proc wake::read_record {path} {
         error "empty file: $path"
     }
     set columns {}
-    foreach name {time v(en) v(vref)} {
+    set keys    {}
+    foreach name $wanted {
         set column [lsearch -exact $names $name]
         if {$column < 0} {
             error "header lacks the column $name: $path"
         }
         lappend columns $column
+        lappend keys [regsub {^v\((.*)\)$} $name {\1}]
     }
-    lassign $columns time_column en_column vref_column
+    set time_column [lindex $columns 0]
 
     # rows
-    set times {}
-    set ens   {}
-    set vrefs {}
+    set times  {}
+    set record [dict create]
+    foreach key $keys {
+        dict set record $key {}
+    }
     foreach line [lrange $lines $line_number end] {
         incr line_number
         if {[string trim $line] eq ""} {
@@ -73,14 +79,15 @@ proc wake::read_record {path} {
             error "time does not increase at line $line_number"
         }
         lappend times $time
-        lappend ens   [lindex $fields $en_column]
-        lappend vrefs [lindex $fields $vref_column]
+        foreach key $keys column $columns {
+            dict lappend record $key [lindex $fields $column]
+        }
     }
     if {[llength $times] < 2} {
         error "fewer than two data rows: $path"
     }
 
-    return [dict create time $times en $ens vref $vrefs]
+    return $record
 }
 
 # ------------------------------------------------------------------------------
@@ -103,12 +110,18 @@ proc wake::value_at {times values at} {
         [lindex $times $index+1] [lindex $values $index+1] $at]
 }
 
-# first rising crossing of level, or "" when there is none
-proc wake::crossing {times values level} {
-    set previous [lindex $values 0]
-    for {set index 1} {$index < [llength $values]} {incr index} {
+# first crossing of level in direction (rise or fall) at or after the time
+# from, or "" when there is none
+proc wake::crossing {times values level {from ""} {direction rise}} {
+    set first 1
+    if {$from ne ""} {
+        set first [expr {max(1, [lsearch -sorted -real -bisect $times $from] + 1)}]
+    }
+    set previous [lindex $values $first-1]
+    for {set index $first} {$index < [llength $values]} {incr index} {
         set value [lindex $values $index]
-        if {$previous < $level && $value >= $level} {
+        if {$direction eq "rise" ? ($previous < $level && $value >= $level)
+                                 : ($previous > $level && $value <= $level)} {
             return [interpolate $previous [lindex $times $index-1] \
                 $value [lindex $times $index] $level]
         }
@@ -117,13 +130,37 @@ proc wake::crossing {times values level} {
     return ""
 }
 
-# trapezoidal mean from start to the end of the record
-proc wake::mean {times values start} {
-    set index [lsearch -sorted -real -bisect $times $start]
-    set time  $start
-    set value [value_at $times $values $start]
+# samples from start to finish (the end of the record by default), with the
+# values at both edges interpolated
+proc wake::window {times values start {finish ""}} {
+    if {$finish eq ""} {
+        set finish [lindex $times end]
+    }
+    set first [expr {[lsearch -sorted -real -bisect $times $start] + 1}]
+    set last  [lsearch -sorted -real -bisect $times $finish]
+    if {$last >= 0 && [lindex $times $last] == $finish} {
+        incr last -1
+    }
+    set window_times  [list $start]
+    set window_values [list [value_at $times $values $start]]
+    if {$last >= $first} {
+        lappend window_times  {*}[lrange $times $first $last]
+        lappend window_values {*}[lrange $values $first $last]
+    }
+    if {$finish > $start} {
+        lappend window_times  $finish
+        lappend window_values [value_at $times $values $finish]
+    }
+    return [list $window_times $window_values]
+}
+
+# trapezoidal mean from start to finish (the end of the record by default)
+proc wake::mean {times values start {finish ""}} {
+    lassign [window $times $values $start $finish] window_times window_values
+    set time  [lindex $window_times 0]
+    set value [lindex $window_values 0]
     set area  0.0
-    foreach next_time [lrange $times $index+1 end] next_value [lrange $values $index+1 end] {
+    foreach next_time [lrange $window_times 1 end] next_value [lrange $window_values 1 end] {
         set area  [expr {$area + 0.5 * ($value + $next_value) * ($next_time - $time)}]
         set time  $next_time
         set value $next_value
@@ -131,11 +168,10 @@ proc wake::mean {times values start} {
     return [expr {$area / ($time - $start)}]
 }
 
-# max minus min from start to the end of the record
-proc wake::span {times values start} {
-    set index  [lsearch -sorted -real -bisect $times $start]
-    set window [linsert [lrange $values $index+1 end] 0 [value_at $times $values $start]]
-    return [expr {[tcl::mathfunc::max {*}$window] - [tcl::mathfunc::min {*}$window]}]
+# max minus min from start to finish (the end of the record by default)
+proc wake::span {times values start {finish ""}} {
+    lassign [window $times $values $start $finish] window_times window_values
+    return [expr {[tcl::mathfunc::max {*}$window_values] - [tcl::mathfunc::min {*}$window_values]}]
 }
 
 # time of the last exit from final +- band after start, or start when

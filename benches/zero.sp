@@ -22,6 +22,11 @@ cinj gp   drv 1
 vdrv drv  0   dc 0 ac 1
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+* iteration limits
+* At 0 C the Schmitt trigger of the start-up needs more Newton iterations
+* than the defaults, both for the operating point and from one sweep point
+* to the next.
+.option itl1=1000 itl2=2000
 .include benches/nodeset.inc
 .include benches/opcheck.inc
 

@@ -103,6 +103,87 @@ the run after ``reset``, so the peak ratio divided by zero. Each run now sets
 its own save list, which also cut the startup deck from 40 s to 8 s, because
 the 10 ms ramp had been saving every node.
 
+3.6 Kick not re-armed after a supply dip
+----------------------------------------
+
+With EN high, a dip of VDD to 0.3 V or 0.6 V for 50 us left the loop at 0.3
+to 2 nA. The old re-arm path charged LIVE from a copy of GP against the leak
+of XNQ, so any mirror current above that leak held LIVE high and the kick
+never started, while the OTA, whose tail is a copy of the same current,
+could move GP only slowly. The first cut missed the dip
+bench as follows (dip, first cut, schematic).
+
+========  ==========================  ==========================
+Corner    Dip to 0.3 V                Dip to 0.6 V
+========  ==========================  ==========================
+tt        502 us                      outside the band at 1.8 ms
+ss_cold   outside the band at 1.8 ms  outside the band at 1.8 ms
+ff_hot    64 us                       67 us
+========  ==========================  ==========================
+
+The kick is now armed by a comparator on the core's own ZA - ZB, which
+crosses a fixed fraction of the final current at every corner whatever the
+absolute current (lavref_startup.spice). The attempts were these.
+
+1. LIVE charged from a copy of the OTA load (gate on OD) against a tenth of
+   the tail. The dip bench passed (143, 195 and 116 us at tt, ss_cold and
+   ff_hot), but OD, with two load units on it, slews so slowly after EN that
+   LIVE held the first kick until I6 reached 0.51 I at tt and 0.83 I at
+   ff_hot (EN rise, scratch transient with the block's supply split out),
+   over the half of the final current that the release must stay under.
+2. A pair on ZA and ZB, two units against one, with a load mirror of
+   W 0.42, L 20. ZA and ZB follow the kick at once, but the mirror gates
+   (140 fF) slowed LIVE, the first release came too early and LIVE, still
+   low, started a second kick, which ended at 0.97 I (tt).
+3. The same mirror at W 1, L 4. The release fell to 0.32 I (tt) and 0.24 I
+   (ss_cold) but stayed at 0.72 I at ff_hot, where LIVE still took 30 us to
+   rise.
+4. XLP holds LIVE high while ENI is low, so the first release is left to XMD
+   and XPC and the comparator only re-arms. The release is at 0.19 I (tt),
+   0.24 I (ss_cold) and 0.22 I (ff_hot), with one kick at each corner, and
+   the block draws 0.69 nA from VDD at tt and 1.01 nA at ff_hot after
+   release. This is the design kept.
+
+The dip bench now gives 125.6 us (tt), 161.5 us (ss_cold) and 106.4 us
+(ff_hot). Two cases were run once outside CI (scratch decks, schematic).
+With the ven domain dipping together with VDD, recovery took 125.3 and
+112.9 us (tt, dips to 0.3 and 0.6 V), 162.8 and 144.0 us (ss_cold) and 106.4
+and 91.6 us (ff_hot), because the comparator reads the loop and not EN.
+With three 2 us low pulses on EN during the kick (starting at 40, 60 or
+90 us), VREF settled within 10 uV of the EN-rise value at every corner and
+reached 1% 75 to 121 us after the last EN rise.
+
+3.7 Nodes held by leakage in the start-up
+-----------------------------------------
+
+While the kick was off, DIODE and the inner nodes of the XPC chain had no
+path but leakage, and the dc and ac benches needed itl1 = 1000, itl2 = 2000
+and a starting guess. XPU now ties DIODE to VDD while KICK is low, the chain
+gates go to VSS through XCGN and XPCS cuts the chain from SENSE, so every
+chain node sits at VDD. The attempts were these.
+
+1. The fix above, with the limits taken out of nodeset.inc. psrr converged
+   at the three corners, tc and stab at tt and ff_hot, line at ff_hot. The
+   0 C runs (tc at ss_cold, line at 0 C at tt and ss_cold, stab and zero at
+   ss_cold) still failed in the operating point or between sweep points.
+2. A pull-up on SN, the node between the Schmitt trigger's series nfets,
+   and a starting guess for the new nodes. No 0 C run changed.
+3. Copies of the start-up with parts removed (tc at ss_cold, itl2 = 50).
+   Without the Schmitt trigger, or with a plain single-device inverter in
+   its place, the sweep converged. With the two series stacks of the
+   trigger, even without their feedback devices, it did not. The
+   macro's own tc sweep at ss_cold needs itl2 of 200 (the first cut failed
+   even at 200).
+
+The Schmitt trigger is needed (header of lavref_startup.spice), so tc, line, stab and zero keep itl1 = 1000 and
+itl2 = 2000 in their own decks, and psrr runs at the defaults. The
+starting guess in nodeset.inc stays for every dc and ac bench. With the
+limits in stab itself, the planted fault stab_fallback no longer stopped the
+run (the 10 ps fallback converged on the balanced point, pm 69.3 deg at
+ss_cold), so the fault now removes the limits together with the starting
+guess, as its first version did while both sat in nodeset.inc, and the
+check stops the run again.
+
 4. Output stage
 ===============
 
@@ -131,23 +212,38 @@ macro reads sigma/mean 0.0092 (50 seeds) against 0.0167, so the rest of the
 budget was left as it is. A larger NW diode would cut the share further but
 changes the OTA tail current unless the mirror leg IO3 grows with it.
 
-5. Open findings
-================
+5. Findings under mismatch
+==========================
 
-5.1 Second operating point under mismatch
------------------------------------------
+5.1 Second operating point under mismatch (closed)
+--------------------------------------------------
 
 An operating point at tt with the kit's mismatch on (seeds 1 to 16, EN tied
 high, a nodeset near the enabled state) landed in a high state for seeds 5,
 6, 10 and 14: GP near 0.15 V, IA and IB within 0.3 V of VDD, ZA and ZB near
-1 V, VREF 1.00 to 1.07 V and 3.5 to 4.8 uA. A 1 ms transient started from
-that point stays there, so it is a stable state of the circuit. In it
-(seed 5) both input devices of the OTA have their gates near 1 V and sit in
-deep triode, so OD, GP and the tail node all rest at 0.15 V. The load pfets
-then carry 340 nA each into a tail biased from NW at 0.42 V, because the
-mirror leg IO3 runs at 340 nA with GP that low, and the loop's sign is lost. The same search without mismatch converged on the normal state at
-tt, ss_cold and ff_hot. The EN rise (300 seeds, ``make mc300``) and a 10 us
-supply ramp for seeds 5, 6, 10 and 14 all reach the normal state. The cause
-of the split between seeds is not yet known. The state is listed in
-signoff/pending until the OTA's range or a bound on GP removes it, and the
-dc and ac benches stop on it rather than judge it.
+1 V, VREF 1.00 to 1.07 V and 3.5 to 4.8 uA. In it (seed 5) both input
+devices of the OTA have their gates near 1 V and sit in deep triode, so OD,
+GP and the tail node all rest at 0.15 V. The load pfets then carry 340 nA
+each into a tail biased from NW at 0.42 V, because the mirror leg IO3 runs
+at 340 nA with GP that low.
+
+The cause is the common-mode loop GP, IO3, NW, tail. With two tail units on
+one NW unit and two load units against one IO3 unit its gain was exactly 1,
+so mismatch decided whether the state held. The tail is now one NW unit,
+which puts the gain at 0.5 (lavref_ota.spice). The escape bench starts a
+transient from the high state beside an EN rise of the same sample. Over 30
+samples at tt, every sample printed an err_pct of 0 at its printed
+precision (escape, schematic), and the planted fault ota_tail_latch, which restores the second
+tail unit, misses it in 10 of 30 samples by up to 109.7%. The table below
+compares the first cut with this one, which also carries the start-up of
+note 3.6 (enable, psrr, stab and mc, schematic).
+
+========================  ===============  ===============
+Figure                    First cut        This cut     
+========================  ===============  ===============
+idd_on at tt              144.6 nA         135.0 nA
+wake (worst, ss_cold)     171.7 us         116.4 us
+pm (worst)                62.0 deg         68.2 deg
+psrr at ss_cold           45.3 dB          42.4 dB
+mismatch (50 seeds)       0.0092           0.0094
+========================  ===============  ===============

@@ -13,7 +13,7 @@ XMIR  VDD GP ENI IA IB IO1 IO2 IO3         lavref_mirror
 XBIAS VDD VSS ENB IA IB ZA ZB NB           lavref_bias
 XOTA  VDD VSS ENB NW ZA ZB GP              lavref_ota
 XOUT  VDD VSS ENI ENB IO1 IO2 IO3 NW VREF  lavref_out
-XST   VDD VSS ENI NB GP                    lavref_startup
+XST   VDD VSS ENI NB GP ZA ZB NW           lavref_startup
 
 * wire loads
 CWGP  GP   VSS 30f

@@ -2,51 +2,13 @@
 # wake_test.tcl   tests of the wake-up measurement
 # ------------------------------------------------------------------------------
 
-set root   [file dirname [file dirname [file normalize [info script]]]]
-set script [file join $root benches wake.tcl]
-set cases  [file join $root tests cases]
-set misses [file join $root tests misses]
-
+set script [file join [file dirname [file dirname [file normalize [info script]]]] benches wake.tcl]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source $script
 
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-proc case_file {name} {
-    return [file join $::cases $name]
-}
-
-proc near {what value expected tolerance} {
-    if {abs($value - $expected) > $tolerance} {
-        error [format "%s is %.6g, expected %.6g within %.3g" $what $value $expected $tolerance]
-    }
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# run wake.tcl as the sign-off tool does, giving {status stdout stderr}
-proc run_script {arguments} {
-    close [file tempfile out_path]
-    close [file tempfile err_path]
-    set status 0
-    if {[catch {exec [info nameofexecutable] $::script {*}$arguments >$out_path 2>$err_path} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            file delete $out_path $err_path
-            error "cannot run wake.tcl: $message"
-        }
-        set status [lindex $code 2]
-    }
-    set result [list $status [slurp $out_path] [slurp $err_path]]
-    file delete $out_path $err_path
-    return $result
-}
 
 # figures printed as name = number, which must be the only output
 proc printed_figures {stdout} {
@@ -82,38 +44,13 @@ proc measure_both {arguments} {
 }
 
 # both routes must fail with a reason matching pattern and print no figure
-proc refuse {path pattern} {
-    if {![catch {wake::measure $path} message]} {
-        error "measure gives [list $message] instead of failing"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "measure fails for another reason: $message"
-    }
-
-    lassign [run_script [list $path]] status stdout stderr
-    if {$status == 0} {
-        error "script exits 0"
-    }
-    if {[string trim $stdout] ne ""} {
-        error "script prints on failure: [string trim $stdout]"
-    }
-    set reason [string trim $stderr]
-    if {$reason eq "" || [llength [split $reason \n]] != 1} {
-        error "script does not give a one-line reason: '$reason'"
-    }
-    if {![string match -nocase $pattern $reason]} {
-        error "script fails for another reason: $reason"
-    }
+proc reject {path pattern} {
+    refuse [list wake::measure $path] [list $path] $pattern
 }
 
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
-
-set case_list {}
-proc case {name body} {
-    lappend ::case_list $name $body
-}
 
 # EN crosses 0.9 V 5 ns into its 10 ns edge, while VREF starts with the edge.
 case rise {
@@ -187,48 +124,20 @@ case mean {
     near "mean from 0.5" [wake::mean {0.0 1.0 3.0} {0.0 2.0 2.0} 0.5] [expr {4.75 / 2.5}] 1e-12
 }
 
-case drift      { refuse [case_file wake_drift.dat]      "*drifts*" }
-case no_edge    { refuse [case_file wake_no_edge.dat]    "*EN never goes high*" }
-case en_high    { refuse [case_file wake_en_high.dat]    "*missing EN edge*" }
-case garbled    { refuse [case_file wake_garbled.dat]    "*garbled line 151*" }
-case truncated  { refuse [case_file wake_truncated.dat]  "*garbled line*" }
-case missing    { refuse [case_file wake_absent.dat]     "*no such file*" }
-case empty      { refuse [case_file wake_empty.dat]      "*empty file*" }
-case header     { refuse [case_file wake_header.dat]     "*lacks the column v(vref)*" }
-case time_order { refuse [case_file wake_time_order.dat] "*time does not increase*" }
-case short      { refuse [case_file wake_short.dat]      "*record ends*" }
-case dead       { refuse [case_file wake_dead.dat]       "*not positive*" }
+case drift      { reject [case_file wake_drift.dat]      "*drifts*" }
+case no_edge    { reject [case_file wake_no_edge.dat]    "*EN never goes high*" }
+case en_high    { reject [case_file wake_en_high.dat]    "*missing EN edge*" }
+case garbled    { reject [case_file wake_garbled.dat]    "*garbled line 151*" }
+case truncated  { reject [case_file wake_truncated.dat]  "*garbled line*" }
+case missing    { reject [case_file wake_absent.dat]     "*no such file*" }
+case empty      { reject [case_file wake_empty.dat]      "*empty file*" }
+case header     { reject [case_file wake_header.dat]     "*lacks the column v(vref)*" }
+case time_order { reject [case_file wake_time_order.dat] "*time does not increase*" }
+case short      { reject [case_file wake_short.dat]      "*record ends*" }
+case dead       { reject [case_file wake_dead.dat]       "*not positive*" }
 
 # ------------------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------------------
 
-set expected_misses {}
-if {[file exists $misses]} {
-    foreach line [split [slurp $misses] \n] {
-        set line [string trim $line]
-        if {$line ne "" && ![string match #* $line]} {
-            lappend expected_misses [lindex [regexp -inline {^\S+} $line] 0]
-        }
-    }
-}
-
-set passed     0
-set failed     0
-set unexpected 0
-foreach {name body} $case_list {
-    if {[catch {apply [list {} $body]} reason]} {
-        incr failed
-        if {$name in $expected_misses} {
-            puts "miss $name"
-        } else {
-            incr unexpected
-            puts "FAIL $name: [string map {\n { }} $reason]"
-        }
-    } else {
-        incr passed
-        puts "pass $name"
-    }
-}
-puts "$passed passed, $failed failed"
-exit [expr {$unexpected > 0}]
+run_cases
