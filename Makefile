@@ -3,24 +3,40 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/lavref.toml
+CORE    := signoff/lavref_core.toml
 RUNS    := runs/lavref_runs.toml
 SIGNOFF := signoff
+PDK_ROOT ?= /opt/pdk
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test measure-tests signoff openloop zero kick crossings mc300 clean
+.PHONY: all test measure-tests layout signoff plots openloop zero kick crossings mc300 mc_corners escape_corners clean
 
 # enable bench at typical
 all:
 	$(SIGNOFF) sim $(CONFIG) enable --corner tt
 
-# measurement tests, then the whole sign-off
-test: measure-tests signoff
+# measurement tests, the layout, then the whole sign-off
+test: measure-tests layout signoff
 
 measure-tests:
 	tclsh tests/wake_test.tcl
+	tclsh tests/dip_test.tcl
 	tclsh tests/measure_test.tcl
 
+# drawn cells into build/layout
+layout:
+	$(MAGIC) layout/lavref_core.tcl
+
+# every configuration, each judged even when one before it fails
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in $(CORE) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
+
+# layout picture of the drawn core, committed
+plots: layout
+	$(PYTHON) layout/plot_layout.py doc/lavref_core.png build/layout/lavref_bias.gds build/layout/lavref_out.gds
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
@@ -44,12 +60,20 @@ kick:
 # shortest benches at the crossings of the specification's ranges
 crossings:
 	for corner in ss_hot_low ff_cold_high ff_hot_low sf_tt fs_tt tt_low_hot tt_high_cold ven_low ss_cold_low_rc ff_hot_high_rc; do \
-	  for bench in enable pd stab; do $(SIGNOFF) sim $(RUNS) $$bench --corner $$corner; done; \
+	  for bench in enable pd stab dip escape; do $(SIGNOFF) sim $(RUNS) $$bench --corner $$corner; done; \
 	done
 
 # 300 mismatch samples at typical
 mc300:
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 300
+
+# 50 mismatch samples of the EN rise at the two extreme corners
+mc_corners:
+	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) mc --corner $$corner --samples 50; done
+
+# 30 mismatch samples started from the high state at the two extreme corners
+escape_corners:
+	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) escape --corner $$corner --samples 30; done
 
 clean:
 	rm -rf build
