@@ -247,3 +247,54 @@ pm (worst)                62.0 deg         68.2 deg
 psrr at ss_cold           45.3 dB          42.4 dB
 mismatch (50 seeds)       0.0092           0.0094
 ========================  ===============  ===============
+
+6. Layout
+=========
+
+6.1 Via2 pads under the enclosure rules
+---------------------------------------
+
+The first ``lavref::via via2`` painted metal2 of 0.36 x 0.28 um and metal3 of
+0.38 x 0.32 um around the 0.28 um contact, which left metal2 0.04 um and
+metal3 0.02 um past the contact's edge. Magic reported via2.4a and met3.4 and
+the KLayout deck via2.5 and m3.4 on the first lavref_bias (62 via2.5 and 19
+m3.4 errors in KLayout). The pads are now metal2 0.40 x 0.30 um and metal3
+0.40 x 0.40 um, and both cells are clean in both decks.
+
+6.2 Second cell drawn into the first
+------------------------------------
+
+``layout/lavref_core.tcl`` did not load each cell before drawing it, and
+``lavref::device`` returned to the selected cell after drawing a device
+cell. ``lavref::finish`` leaves the finished cell selected, so in a run of
+both cells the drawing of lavref_out went into lavref_bias, and a stale .mag
+in the build folder would have been read in under a new drawing. The driver
+now deletes the cell's build folder, loads the cell and clears the
+selection, and ``lavref::device`` returns to the cell named by
+``lavref::top``.
+
+6.3 Wake-up at ss_cold with the core extracted
+----------------------------------------------
+
+With lavref_bias and lavref_out extracted, the wake-up at ss_cold rose from
+116.4 us to 191.6 us (enable, schematic and core extracted), while tt and
+ff_hot became faster (103.9 to 86.8 us and 89.0 to 79.7 us). Extracted, NB
+carries 222 fF, most of it in the gate contacts of the 32 long units on it,
+against the 15 fF of the first estimate. Loading NB alone on the schematic
+(a copy of the tree) gave 116, 139, 171 and 207 us for 0, 60, 110 and 220 fF,
+and the extracted loads of the other nets alone gave 107 to 145 us. NB sets
+the release of the kick through XMD, and at ss_cold the loop then closes the
+last 2% of VREF with its closed-loop time constant of about 70 us (crossover
+2.3 kHz). The figure is 308 us inside the wake row, so the layout was kept.
+
+6.4 core_vref refused with every leaf cell listed
+-------------------------------------------------
+
+With the six leaf cells listed in signoff/lavref_core.toml and layouts on
+two of them, signoff failed core_vref ("lavref_en, lavref_mirror, lavref_ota,
+lavref_startup has no layout yet; met on the schematic"), because a row of
+an analog configuration is judged on the layouts of every listed cell. The
+configuration now lists the two drawn cells, as the locked limits file
+describes it, and takes the other four blocks as schematics through its
+``[spice] include``. The row then passes at the three corners on the
+extracted core.

@@ -119,10 +119,8 @@ that covers it in this project.
 3. Results of the runs named above
 ==================================
 
-The runs below were made on the schematic.
-
-The runs below were made on the schematic. Each names the command that made
-it.
+The runs below were made on the schematic of the first cut. Each names the
+command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +166,110 @@ it.
    * - DR8
      - wake row at ss_cold
      - 171.7 us at ss_cold, against 500 us. The model row is open.
+
+4. Review of the first cut
+==========================
+
+The first cut of the whole macro was reviewed against the specification by
+reading every netlist and bench and by simulating cases that the benches
+did not hold: supply dips with EN high, transients started from the second
+state under mismatch, EN pulses during the kick, the sf and fs corners,
+supply ramps of 1 ms and 3 ms, a 5 pF load and 30 mismatch samples at
+ss_cold and at ff_hot. The findings are listed below with the fix made and
+the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - At ss_cold with EN high, VDD dips from 1.62 V to 0.3 V for 50 us with
+       1 us edges. 11.6 ms later VREF is still 0.243 V, because the loop
+       restarts at 0.3 to 2 nA, which holds LIVE high against the leak that
+       re-arms the kick, and the OTA tail, a copy of that current, cannot
+       slew GP. A dip to 0.6 V at tt takes 1.2 ms to return to 1%.
+     - The kick is armed by a comparator on ZA - ZB, two units against
+       one, which balances at n UT ln 2 under the balanced loop, about a
+       third of the final current at every corner. It acts whenever the
+       loop runs under that level with EN high, whatever the absolute
+       current. The first release stays with the NB sense.
+     - dip bench at every corner in CI (dip_recover, at most 500 us), the
+       crossings, and a dip of the EN domain with VDD and EN pulses during
+       the kick once outside CI (design notes, section 3.6).
+   * - R2
+     - serious
+     - With ZA and ZB near 1 V the OTA pair is in triode and the loop GP,
+       IO3, NW, tail closes with a gain of exactly 1, so under mismatch a
+       second state near VREF 1 V and 4 uA holds. From that state 6 of 16
+       seeds stay high at tt.
+     - The OTA tail is one NW unit, so the common-mode loop gain is 0.5
+       (header of lavref_ota.spice).
+     - escape bench, 30 samples at tt in CI (escape row), and
+       ``make escape_corners`` (30 samples at ss_cold and at ff_hot).
+   * - R3
+     - moderate
+     - No CI figure could see the second state, since every mc sample
+       starts from power-down.
+     - The escape bench starts from the high state, and the planted fault
+       ota_tail_latch restores the second tail unit.
+     - fault entry on the escape row in signoff/lavref.toml.
+   * - R4
+     - moderate
+     - DIODE and the XPC chain in lavref_startup were held by leakage alone
+       while the kick was off, so the dc and ac benches needed raised
+       iteration limits and a starting guess.
+     - XPU ties DIODE to VDD while the kick is off, the chain gates go to
+       VSS and XPCS cuts the chain from SENSE. psrr now converges at the
+       default limits. tc, line, stab and zero still need them at 0 C,
+       which was traced to the series stacks of the Schmitt trigger
+       (design notes, section 3.7), and keep them in their own decks.
+     - psrr at the default limits at every corner in CI. The other four
+       benches remain open on this point.
+   * - R5
+     - note
+     - The enabled current at ff_hot reached 200.6 nA in one of 30
+       mismatch samples of the first cut. The specification bounds the
+       current at typical only.
+     - None needed.
+     - The current at each corner is stated in README.md, section 2.
+
+5. Results of the runs named in section 4
+=========================================
+
+The runs below were made with lavref_bias and lavref_out extracted and the
+other blocks as schematics. Each names the command that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Id
+     - Run
+     - Result
+   * - R1
+     - ``signoff run signoff/lavref.toml`` (dip), ``make crossings``
+     - dip_recover 124.4 us at tt, 160.1 us at ss_cold and 113.8 us at
+       ff_hot, against 500 us, and at most 312 us at the crossings (fs). The
+       dip of the EN domain with VDD and the EN pulses during the kick were
+       run once on the schematic (design notes, section 3.6).
+   * - R2
+     - ``signoff run signoff/lavref.toml`` (escape), ``make escape_corners``
+     - Every one of 30 seeds left the high state, at most 0.00002% from the
+       EN case at tt, 0.0005% at ss_cold and 0.0008% at ff_hot.
+   * - R3
+     - fault ota_tail_latch in ``signoff run signoff/lavref.toml``
+     - With the second tail unit restored, the escape row fails. On the
+       schematic 10 of 30 seeds stayed high, up to 109.7% from the EN case.
+   * - R4
+     - ``signoff run signoff/lavref.toml`` (psrr)
+     - psrr converges at the default limits at the three corners (42.7 dB
+       worst, ss_cold). tc, line, stab and zero keep the raised limits.
+   * - R5
+     - ``make mc_corners``
+     - At ff_hot the supply current over 50 seeds is 155 to 186 nA.
