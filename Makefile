@@ -24,9 +24,10 @@ measure-tests:
 	tclsh tests/dip_test.tcl
 	tclsh tests/measure_test.tcl
 
-# drawn cells into build/layout
+# drawn cells into build/layout, Magic's log beside them
 layout:
-	$(MAGIC) layout/lavref_core.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/lavref_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 
 # every configuration, each judged even when one before it fails
 signoff:
