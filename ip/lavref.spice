@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * lavref.spice   lavref top cell, blocks and wire loads
 * ------------------------------------------------------------------------------
-* The capacitors below are wire-load estimates for the schematic, about
-* 0.1 fF per um of route on metal 1 and 2 at the lengths of the floor plan.
-* They stand in for extraction until each block is drawn.
+* The capacitors below are wire-load estimates of the routes between the
+* blocks, about 0.1 fF per um on metal 1 and 2 at the lengths of the floor
+* plan. They stay until the top cell is drawn and extracted. The wiring
+* inside lavref_bias and lavref_out comes from their extraction.
 
 .subckt lavref VDD VSS EN VREF
 
