@@ -91,21 +91,7 @@ case settled_value {
 }
 
 case signoff_dir {
-    close [file tempfile folder]
-    file delete $folder
-    file mkdir $folder
-    file copy -force [case_file dip_fast.dat] [file join $folder dip1.dat]
-    file copy -force [case_file dip_slow.dat] [file join $folder dip2.dat]
-    set ::env(SIGNOFF_DIR) $folder
-    try {
-        lassign [run_script {}] status stdout stderr
-    } finally {
-        unset ::env(SIGNOFF_DIR)
-        file delete -force $folder
-    }
-    if {$status != 0} {
-        error "script exits $status: [string trim $stderr]"
-    }
+    set stdout [run_in_signoff_dir {dip_fast.dat dip1.dat dip_slow.dat dip2.dat}]
     near recover_us [printed_recovery $stdout] $::slow_us 0.2
 }
 

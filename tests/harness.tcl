@@ -46,6 +46,29 @@ proc run_script {arguments} {
     return $result
 }
 
+# Run the script with no arguments on records copied into a folder named by
+# SIGNOFF_DIR, as the sign-off tool runs it. files is a list of case and
+# target names. Returns the script's output, which must come with exit 0.
+proc run_in_signoff_dir {files} {
+    close [file tempfile folder]
+    file delete $folder
+    file mkdir $folder
+    foreach {case target} $files {
+        file copy -force [case_file $case] [file join $folder $target]
+    }
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        lassign [run_script {}] status stdout stderr
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        file delete -force $folder
+    }
+    if {$status != 0} {
+        error "script exits $status: [string trim $stderr]"
+    }
+    return $stdout
+}
+
 # The call and the script must both fail with a reason matching pattern,
 # and the script must print no figure.
 proc refuse {call arguments pattern} {

@@ -94,20 +94,7 @@ case ven_low {
 }
 
 case signoff_dir {
-    close [file tempfile folder]
-    file delete $folder
-    file mkdir $folder
-    file copy -force [case_file wake_rise.dat] [file join $folder wake.dat]
-    set ::env(SIGNOFF_DIR) $folder
-    try {
-        lassign [run_script {}] status stdout stderr
-    } finally {
-        unset ::env(SIGNOFF_DIR)
-        file delete -force $folder
-    }
-    if {$status != 0} {
-        error "script exits $status: [string trim $stderr]"
-    }
+    set stdout [run_in_signoff_dir {wake_rise.dat wake.dat}]
     set expected [expr {40.0 * log(100.0) - 0.005}]
     near wake_us [dict get [printed_figures $stdout] wake_us] $expected [expr {0.01 * $expected}]
 }

@@ -101,8 +101,4 @@ write_record dip_short.dat  [grid $marks 1.5e-3 4e-6] $vdd_low $vref_slow $names
 write_record dip_header.dat $times $vdd_low   $vref_slow  {time v(vdd) v(out)}
 
 # one value replaced by a non-number
-set channel [open [file join $folder dip_slow.dat] r]
-set lines [split [read -nonewline $channel] \n]
-close $channel
-write_lines dip_garbled.dat [lreplace $lines 200 200 \
-    [regsub {\S+\s*$} [lindex $lines 200] "2.5o0e-01 "]]
+write_lines dip_garbled.dat [garbled [read_lines dip_slow.dat] 200 "2.5o0e-01 "]

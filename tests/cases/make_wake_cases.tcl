@@ -80,13 +80,10 @@ write_record wake_short.dat   [grid $edge_marks 1.1e-3] $en_edge $vref_rise
 write_record wake_header.dat  $times $en_edge $vref_rise {time v(en) v(out)}
 
 # damaged copies of wake_rise.dat
-set channel [open [file join $folder wake_rise.dat] r]
-set lines [split [read -nonewline $channel] \n]
-close $channel
+set lines [read_lines wake_rise.dat]
 
 # one value replaced by a non-number
-write_lines wake_garbled.dat [lreplace $lines 150 150 \
-    [regsub {\S+\s*$} [lindex $lines 150] "4.99x1e-01 "]]
+write_lines wake_garbled.dat [garbled $lines 150 "4.99x1e-01 "]
 
 # last line cut short, as a run killed while writing leaves it
 set channel [open [file join $folder wake_truncated.dat] w]

@@ -59,3 +59,15 @@ proc write_lines {name lines} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+proc read_lines {name} {
+    set channel [open [file join $::folder $name] r]
+    set lines [split [read -nonewline $channel] \n]
+    close $channel
+    return $lines
+}
+
+# lines with the last value of one row replaced by a non-number
+proc garbled {lines index text} {
+    return [lreplace $lines $index $index [regsub {\S+\s*$} [lindex $lines $index] $text]]
+}
