@@ -27,7 +27,9 @@ measure-tests:
 # drawn cells into build/layout, Magic's log beside them
 layout:
 	mkdir -p build/layout
-	$(MAGIC) layout/lavref_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	for part in core support; do \
+	  $(MAGIC) layout/lavref_$$part.tcl > build/layout/magic_$$part.log 2>&1 || { tail -20 build/layout/magic_$$part.log; exit 1; }; \
+	done
 
 # every configuration, each judged even when one before it fails
 signoff:

@@ -23,14 +23,11 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
 .tran 1u 1560u
 .control
-save v(en) v(vref) i(vdd) @m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id]
+save v(en) v(vref) i(vdd)
 run
 
-* inputs of figures.inc
-let supply  = -i(vdd)
-let leg     = abs(@m.xdut.xmir.xpa3.msky130_fd_pr__pfet_01v8[id])
-let residue = @m.xdut.xst.xsg.msky130_fd_pr__nfet_01v8[id]
+* input of tail.inc
+let supply = -i(vdd)
 
 * record for wake.tcl
 set wr_singlescale
@@ -39,5 +36,5 @@ option numdgt=7
 wrdata wake.dat v(en) v(vref)
 .endc
 
-.include benches/figures.inc
+.include benches/tail.inc
 .end

@@ -11,8 +11,8 @@ xdn1 enb1 vio  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-.include benches/split_gp.inc
-xdut vdd 0 en vref gp gpo lavref_split
+.include benches/probed.inc
+xdut vdd 0 en vref gp gpo lavref_probed
 
 * loop opened at GP for ac only
 * The inductor closes the loop at dc, so the operating point is the real

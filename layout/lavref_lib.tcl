@@ -297,3 +297,36 @@ proc lavref::finish {cell gds} {
     save $cell
     gds write $gds
 }
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+# Draw each cell from layout/CELL.tcl into build_folder and return 1 if any
+# failed. Each cell's device cells and .mag files go into a folder of its
+# own, deleted first, because a stale .mag would be read in under the new
+# drawing. The edit cell's .mag stays there for the cells that place it.
+proc lavref::build {cells source_folder build_folder} {
+    variable prefix
+    variable top
+
+    set status 0
+    foreach cell $cells {
+        file delete -force [file join $build_folder $cell]
+        file mkdir [file join $build_folder $cell]
+        cd [file join $build_folder $cell]
+        set prefix ${cell}_
+        set top $cell
+        if {[catch {
+            load $cell -quiet
+            select clear
+            uplevel #0 [list source [file join $source_folder $cell.tcl]]
+            uplevel #0 lavref::draw_$cell
+            lavref::finish $cell [file join $build_folder $cell.gds]
+        } message]} {
+            puts stderr "$cell: $message"
+            set status 1
+        }
+    }
+    return $status
+}
