@@ -10,19 +10,23 @@ PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test measure-tests layout signoff plots openloop zero kick crossings mc300 mc_corners escape_corners clean
+.PHONY: all test measure-tests model-tests layout signoff plots openloop zero kick crossings mc300 mc_corners escape_corners model-corners duty clean
 
 # enable bench at typical
 all:
 	$(SIGNOFF) sim $(CONFIG) enable --corner tt
 
-# measurement tests, the layout, then the whole sign-off
-test: measure-tests layout signoff
+# measurement and model tests, the layout, then the whole sign-off
+test: measure-tests model-tests layout signoff
 
 measure-tests:
 	tclsh tests/wake_test.tcl
 	tclsh tests/dip_test.tcl
 	tclsh tests/measure_test.tcl
+
+# model and fit tests, Verilator build in build/model_test
+model-tests:
+	tclsh tests/model_test.tcl
 
 # drawn cells into build/layout, Magic's log beside them
 layout:
@@ -77,6 +81,17 @@ mc_corners:
 # 30 mismatch samples started from the high state at the two extreme corners
 escape_corners:
 	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) escape --corner $$corner --samples 30; done
+
+# model bench at the three corners, one run folder for duty
+model-corners:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/work/model -j 1
+
+# model alone under EN duty cycling, from the model parameters of the last
+# make test (or DUTY_RUNS=build/work/model/spec/model after model-corners),
+# table in build/lavref_duty.csv
+DUTY_RUNS ?= build/signoff/lavref/spec/model
+duty:
+	tclsh model/duty.tcl $(DUTY_RUNS)
 
 clean:
 	rm -rf build

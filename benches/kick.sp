@@ -19,6 +19,9 @@ xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdut vdd 0 en vref gp gp lavref_probed
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+* Gear integration, because the trapezoidal rule rings on i(vdd) by about
+* 1 uA from step to step and a mean over a short tail can read nA from it.
+.option method=gear
 .tran 1u 1560u
 .control
 save v(en) v(vref) i(vdd) i(v.xdut.vleg) i(v.xdut.vkick)

@@ -1,0 +1,549 @@
+# ------------------------------------------------------------------------------
+# model.tcl   model bench: fits, Verilator model and wake-up error
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] wake.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # fit windows, as shares of the final value
+    variable slew_low       0.3
+    variable slew_high      0.7
+    variable tail_high      0.02
+    variable tail_low       0.005
+    variable tail_least     8
+    variable tail_ratio     1.2
+
+    # largest residuals of the dc fits
+    variable vref_residual  0.2e-3
+    variable idd_residual   0.02
+
+    variable bisections     200
+    variable record_step_ns 200
+    variable model_sources  {model/lavref.sv model/lavref_tb.sv}
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+# EN driver of benches/enable.sp and pd.sp, the edge given as pwl points
+proc model::driver {edges} {
+    return [string map [list @EDGES@ $edges] {
+vdd  vdd  0 {vdd}
+vio  vio  0 {ven}
+vin  enin 0 pwl(@EDGES@)
+xdp1 enb1 enin vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn1 enb1 enin 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdut vdd 0 en vref lavref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+}]
+}
+
+proc model::static_driver {} {
+    return {
+vdd  vdd  0 {vdd}
+vio  vio  0 {ven}
+xdp1 enb1 vio  vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn1 enb1 vio  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdut vdd 0 en vref lavref
+xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
+}
+}
+
+# The transient fallback is turned off by opcheck.inc, so a failed operating
+# point stops the run, and the raised limits carry the 0 C points.
+proc model::dc_deck {title sweep record} {
+    variable root
+    return [join [list \
+        "lavref model $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root ip lavref.spice]" \
+        [static_driver] \
+        ".option itl1=1000 itl2=2000" \
+        ".include [file join $root benches nodeset.inc]" \
+        ".include [file join $root benches opcheck.inc]" \
+        ".control" \
+        $sweep \
+        ".endc" \
+        ".include [file join $root benches sweepcheck.inc]" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=7" \
+        "wrdata $record v(vref) i(vdd)" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Gear integration, because the trapezoidal rule leaves a ringing of about
+# 1 uA peak in i(vdd) that alternates from step to step, and a mean over a
+# window with one odd step then reads nanoamperes of supply current.
+proc model::tran_deck {title edges stop record} {
+    variable root
+    return [join [list \
+        "lavref model $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root ip lavref.spice]" \
+        [driver $edges] \
+        ".option method=gear" \
+        ".tran 1u $stop" \
+        ".control" \
+        "save v(en) v(vref) i(vdd)" \
+        "run" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=7" \
+        "wrdata $record v(en) v(vref) i(vdd)" \
+        ".endc" \
+        ".end"] \n]
+}
+
+proc model::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model::write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# Run one deck in the run folder. ngspice finds its start-up file through
+# SPICE_USERINIT_DIR, which the sign-off tool sets.
+proc model::simulate {folder name text record} {
+    set deck [file join $folder $name.sp]
+    set log  [file join $folder $name.log]
+    file delete -force [file join $folder $record]
+    write_file $deck $text
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >& $log} message options]
+    cd $here
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "cannot run ngspice on $name.sp: $message"
+    }
+    set text [slurp $log]
+    if {$status} {
+        set reason "exit status [lindex [dict get $options -errorcode] 2]"
+        regexp -line {^.*[Ee]rror.*$} $text reason
+        error "ngspice fails on $name.sp: $reason"
+    }
+    if {[regexp -line {^(Error|.*[Ff]atal).*$} $text line]} {
+        error "ngspice reports on $name.sp: $line"
+    }
+    if {![file isfile [file join $folder $record]]} {
+        error "ngspice wrote no $record for $name.sp"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+# least-squares polynomial, coefficients from the constant term up
+proc model::polyfit {xs ys degree} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < $degree + 2} {
+        error "a fit of degree $degree needs [expr {$degree + 2}] points, it has $count"
+    }
+    set size [expr {$degree + 1}]
+
+    # normal equations
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        set line {}
+        for {set column 0} {$column < $size} {incr column} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + $x ** ($row + $column)}]
+            }
+            lappend line $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * $x ** $row}]
+        }
+        lappend line $sum
+        lappend matrix $line
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row $pivot} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {[lindex $matrix $best $pivot] == 0.0} {
+            error "the fit of degree $degree is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $size} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column]
+                    - $factor * [lindex $matrix $pivot $column]}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend coefficients [expr {[lindex $matrix $row $size] / [lindex $matrix $row $row]}]
+    }
+    return $coefficients
+}
+
+proc model::polyval {coefficients x} {
+    set value 0.0
+    foreach coefficient [lreverse $coefficients] {
+        set value [expr {$value * $x + $coefficient}]
+    }
+    return $value
+}
+
+proc model::largest_residual {xs ys coefficients} {
+    set largest 0.0
+    foreach x $xs y $ys {
+        set largest [expr {max($largest, abs($y - [polyval $coefficients $x]))}]
+    }
+    return $largest
+}
+
+# Fit y against x - reference with the given degree, and refuse a fit whose
+# largest residual is over limit. Gives the coefficients padded to degree 2.
+proc model::checked_fit {what xs ys reference degree limit} {
+    set shifted {}
+    foreach x $xs {
+        lappend shifted [expr {$x - $reference}]
+    }
+    set coefficients [polyfit $shifted $ys $degree]
+    set residual [largest_residual $shifted $ys $coefficients]
+    if {$residual > $limit} {
+        error [format "the fit of %s leaves a residual of %.4g, over %.4g" $what $residual $limit]
+    }
+    while {[llength $coefficients] < 3} {
+        lappend coefficients 0.0
+    }
+    return $coefficients
+}
+
+# VREF and supply current against temperature (quadratic) and supply (line)
+proc model::static_fit {temperature_path supply_path temp_ref vdd_ref} {
+    variable vref_residual
+    variable idd_residual
+
+    set sweep [wake::read_record $temperature_path {temp-sweep v(vref) i(vdd)}]
+    set temps [dict get $sweep temp-sweep]
+    set vrefs [dict get $sweep vref]
+    set idds  [lmap current [dict get $sweep i(vdd)] {expr {-$current}}]
+    set mean_idd [expr {[tcl::mathfunc::abs [wake::mean $temps $idds [lindex $temps 0]]]}]
+    lassign [checked_fit "VREF against temperature" $temps $vrefs $temp_ref 2 $vref_residual] \
+        vref_0 vref_t1 vref_t2
+    lassign [checked_fit "the supply current against temperature" $temps $idds $temp_ref 2 \
+        [expr {$idd_residual * $mean_idd}]] idd_0 idd_t1 idd_t2
+
+    set sweep [wake::read_record $supply_path {v-sweep v(vref) i(vdd)}]
+    set vdds  [dict get $sweep v-sweep]
+    set vrefs [dict get $sweep vref]
+    set idds  [lmap current [dict get $sweep i(vdd)] {expr {-$current}}]
+    set vref_line [lindex [checked_fit "VREF against VDD" $vdds $vrefs $vdd_ref 1 $vref_residual] 1]
+    set idd_line  [lindex [checked_fit "the supply current against VDD" $vdds $idds $vdd_ref 1 \
+        [expr {$idd_residual * $mean_idd}]] 1]
+
+    foreach {name value} [list vref_0 $vref_0 idd_0 $idd_0] {
+        if {$value <= 0} {
+            error [format "the fit gives %s = %.4g at the corner, not positive" $name $value]
+        }
+    }
+    return [dict create temp_ref $temp_ref vdd_ref $vdd_ref \
+        vref_0 $vref_0 vref_t1 $vref_t1 vref_t2 $vref_t2 vref_line $vref_line \
+        idd_0 $idd_0 idd_t1 $idd_t1 idd_t2 $idd_t2 idd_line $idd_line]
+}
+
+# straight line a + b (t - origin) through ln y by least squares
+proc model::log_fit {times values origin} {
+    set xs {}
+    set ys {}
+    foreach time $times value $values {
+        lappend xs [expr {$time - $origin}]
+        lappend ys [expr {log($value)}]
+    }
+    return [polyfit $xs $ys 1]
+}
+
+# Phases of the wake-up from an EN-rise record with supply current. The
+# times are in seconds from the EN edge at start.
+proc model::wake_fit {times vrefs supplies start final} {
+    variable slew_low
+    variable slew_high
+    variable tail_high
+    variable tail_low
+    variable tail_least
+    variable tail_ratio
+    variable supply_window
+    variable bisections
+
+    # slew through the middle of the rise
+    set low  [wake::crossing $times $vrefs [expr {$slew_low * $final}] $start]
+    set high [wake::crossing $times $vrefs [expr {$slew_high * $final}] $start]
+    if {$low eq "" || $high eq ""} {
+        error [format "VREF never rises through %.0f%% and %.0f%% of its final value" \
+            [expr {$slew_low * 100}] [expr {$slew_high * 100}]]
+    }
+    set slew [expr {($slew_high - $slew_low) * $final / ($high - $low)}]
+    set slew_start [expr {$low - $slew_low * $final / $slew}]
+    set delay [expr {$slew_start - $start}]
+    if {$delay < 0} {
+        error [format "the slew line starts %.3f us before the EN edge" [expr {-$delay * 1e6}]]
+    }
+
+    # last approach: the last fall of the error through tail_low, back to its
+    # peak or to tail_high, whichever comes later
+    set errors [lmap vref $vrefs {expr {$vref - $final}}]
+    set last [expr {[llength $times] - 1}]
+    for {set exit $last} {$exit >= 0} {incr exit -1} {
+        if {abs([lindex $errors $exit]) > $tail_low * $final} {
+            break
+        }
+    }
+    if {$exit == $last || $exit < 0 || [lindex $times $exit] <= $start} {
+        error [format "VREF never settles within %.1f%% of its final value" [expr {$tail_low * 100}]]
+    }
+    set sign [expr {[lindex $errors $exit] > 0 ? 1.0 : -1.0}]
+    set first $exit
+    while {$first > 0} {
+        set error_here   [expr {$sign * [lindex $errors $first]}]
+        set error_before [expr {$sign * [lindex $errors $first-1]}]
+        if {$error_before < $error_here || $error_before > $tail_high * $final} {
+            break
+        }
+        incr first -1
+    }
+    set tail_times  [lrange $times $first $exit]
+    set tail_errors [lmap value [lrange $errors $first $exit] {expr {$sign * $value}}]
+    set count [llength $tail_times]
+    set span [expr {[lindex $tail_errors 0] / [lindex $tail_errors end]}]
+    if {$count < $tail_least || $span < $tail_ratio} {
+        error [format "the last approach has %d samples over an error ratio of %.2f, under %d and %.2f" \
+            $count $span $tail_least $tail_ratio]
+    }
+    set origin [lindex $tail_times 0]
+    lassign [log_fit $tail_times $tail_errors $origin] intercept rate
+    if {$rate >= 0} {
+        error "the last approach does not decay"
+    }
+    set tau [expr {-1.0 / $rate}]
+
+    # knee: the slew line meets the fitted exponential
+    set gap {{slew slew_start final sign intercept rate origin time} {
+        expr {$slew * ($time - $slew_start) - $final
+              - $sign * exp($intercept + $rate * ($time - $origin))}
+    }}
+    set below $slew_start
+    set above $origin
+    set arguments [list $slew $slew_start $final $sign $intercept $rate $origin]
+    if {[apply $gap {*}$arguments $below] >= 0 || [apply $gap {*}$arguments $above] <= 0} {
+        error "the slew line does not meet the fitted exponential before the last approach"
+    }
+    for {set step 0} {$step < $bisections && $above - $below > 1e-12} {incr step} {
+        set middle [expr {0.5 * ($below + $above)}]
+        if {[apply $gap {*}$arguments $middle] < 0} {
+            set below $middle
+        } else {
+            set above $middle
+        }
+    }
+    if {$above - $below > 1e-12} {
+        error "the knee does not converge in $bisections bisections"
+    }
+    set knee_time [expr {0.5 * ($below + $above)}]
+    set knee [expr {$slew * ($knee_time - $slew_start) / $final}]
+
+    # supply current of each phase, and the charge above the final current
+    # after the knee, which the model releases with tau
+    set end [lindex $times end]
+    set idd_final [wake::mean $times $supplies [expr {$end - 100e-6}]]
+    set idd_kick  [wake::mean $times $supplies $start $slew_start]
+    set idd_slew  [wake::mean $times $supplies $slew_start $knee_time]
+    set charge [expr {([wake::mean $times $supplies $knee_time] - $idd_final) * ($end - $knee_time)}]
+
+    return [dict create delay $delay slew $slew knee $knee tau $tau \
+        idd_kick $idd_kick idd_slew $idd_slew idd_excess [expr {$charge / $tau}]]
+}
+
+proc model::write_parameters {path parameters corner} {
+    set channel [open $path w]
+    puts $channel "# lavref model parameters at $corner, SI units"
+    dict for {name value} $parameters {
+        puts $channel [format "%-12s %.10g" $name $value]
+    }
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Verilator model
+# ------------------------------------------------------------------------------
+
+proc model::build {folder} {
+    variable root
+    variable model_sources
+
+    file mkdir $folder
+    set log [file join $folder build.log]
+    set sources [lmap source $model_sources {file join $root $source}]
+    set command [list verilator --binary --timing --no-sched-zero-delay -Wall -j 2 \
+        --Mdir $folder --top-module lavref_tb -o lavref_tb {*}$sources]
+    if {[catch {exec {*}$command >& $log}]} {
+        set reason "see $log"
+        regexp -line {^%Error.*$} [slurp $log] reason
+        error "the Verilator build fails: $reason"
+    }
+    set binary [file join $folder lavref_tb]
+    if {![file executable $binary]} {
+        error "the Verilator build made no $binary"
+    }
+    return $binary
+}
+
+# Run the model, giving its mean supply current in A over the run or from
+# mean_from_us on. settings is a dict of the testbench's plusargs.
+proc model::run {binary parameters settings} {
+    set arguments [list +verilator+quiet +params=$parameters]
+    dict for {name value} $settings {
+        lappend arguments +$name=$value
+    }
+    if {[catch {exec $binary {*}$arguments 2>@1} output]} {
+        set reason [string trim $output]
+        regexp -line {^.*%Fatal.*$} $output reason
+        error "the model stops: $reason"
+    }
+    if {![regexp -line {^idd_mean_na = (\S+)$} $output -> mean] || ![string is double -strict $mean]} {
+        error "the model prints no mean supply current: [string trim $output]"
+    }
+    return [expr {$mean * 1e-9}]
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+proc model::required {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set, so this is not a sign-off run"
+    }
+    return $::env($name)
+}
+
+proc model::main {} {
+    variable record_step_ns
+
+    set folder [required SIGNOFF_DIR]
+    required SIGNOFF_HEADER
+    required SIGNOFF_NETLIST
+    required SPICE_USERINIT_DIR
+    set corner [required SIGNOFF_CORNER]
+    set vdd    [required SIGNOFF_VDD]
+    set temp   [required SIGNOFF_TEMP]
+    set ven    [required SIGNOFF_VEN]
+
+    # transistor runs of the whole macro
+    simulate $folder tc [dc_deck "temperature sweep" "dc temp 0 70 5" tc.dat] tc.dat
+    simulate $folder line [dc_deck "supply sweep" "dc vdd 1.62 1.98 0.02" line.dat] line.dat
+    simulate $folder enable [tran_deck "EN rise" "0 0 20u 0 20.01u {ven}" 1560u enable.dat] \
+        enable.dat
+    simulate $folder pd [tran_deck "power-down" "0 0 20u 0 20.01u {ven} 600u {ven} 600.01u 0" \
+        1200u pd.dat] pd.dat
+
+    # transistors' figures
+    set enable_path [file join $folder enable.dat]
+    set transistor [wake::measure $enable_path]
+    set record   [wake::read_record $enable_path {time v(en) v(vref) i(vdd)}]
+    set times    [dict get $record time]
+    set supplies [lmap current [dict get $record i(vdd)] {expr {-$current}}]
+    set ens      [dict get $record en]
+    set start    [wake::crossing $times $ens [expr {[tcl::mathfunc::max {*}$ens] / 2.0}]]
+    set end      [lindex $times end]
+    set tran_idd [wake::mean $times $supplies [expr {$end - 100e-6}]]
+
+    set record   [wake::read_record [file join $folder pd.dat] {time v(en) v(vref) i(vdd)}]
+    set pd_times [dict get $record time]
+    set pd_end   [lindex $pd_times end]
+    set pd_supplies [lmap current [dict get $record i(vdd)] {expr {-$current}}]
+    set tran_idd_off  [wake::mean $pd_times $pd_supplies [expr {$pd_end - 100e-6}]]
+    set tran_vref_off [wake::mean $pd_times [dict get $record vref] [expr {$pd_end - 100e-6}]]
+
+    # parameters
+    set parameters [static_fit [file join $folder tc.dat] [file join $folder line.dat] $temp $vdd]
+    dict set parameters idd_off $tran_idd_off
+    set parameters [dict merge $parameters [wake_fit $times [dict get [wake::read_record \
+        $enable_path] vref] $supplies $start [dict get $transistor vref_v]]]
+    set parameter_path [file join $folder model.params]
+    write_parameters $parameter_path $parameters $corner
+
+    # model with the same EN edge, supply and temperature
+    set binary [build [file join $folder verilator]]
+    set model_path [file join $folder model_enable.dat]
+    set common [dict create vdd $vdd temp $temp ven $ven sample_ns $record_step_ns]
+    run $binary $parameter_path [dict merge $common [dict create \
+        rise_us [expr {$start * 1e6}] stop_us [expr {$end * 1e6}] record $model_path]]
+    set model [wake::measure $model_path]
+    set record [wake::read_record $model_path {time v(en) v(vref) idd}]
+    set model_times [dict get $record time]
+    set model_idd [wake::mean $model_times [dict get $record idd] \
+        [expr {[lindex $model_times end] - 100e-6}]]
+
+    set pd_path [file join $folder model_pd.dat]
+    set model_idd_off [run $binary $parameter_path [dict merge $common [dict create \
+        rise_us 20 fall_us 600 stop_us 1200 mean_from_us 1100 record $pd_path]]]
+    set record [wake::read_record $pd_path]
+    set model_vref_off [wake::mean [dict get $record time] [dict get $record vref] 1100e-6]
+
+    # figures
+    set model_wake [dict get $model wake_us]
+    set tran_wake  [dict get $transistor wake_us]
+    if {$tran_wake <= 0} {
+        error [format "the transistors' wake-up of %.3f us gives no relative error" $tran_wake]
+    }
+    set figures [list \
+        wake_us          [format %.3f $model_wake] \
+        vref_v           [format %.6f [dict get $model vref_v]] \
+        idd_na           [format %.3f [expr {$model_idd * 1e9}]] \
+        idd_off_na       [format %.4f [expr {$model_idd_off * 1e9}]] \
+        vref_off_mv      [format %.4f [expr {$model_vref_off * 1e3}]] \
+        tran_wake_us     [format %.3f $tran_wake] \
+        tran_vref_v      [format %.6f [dict get $transistor vref_v]] \
+        tran_idd_na      [format %.3f [expr {$tran_idd * 1e9}]] \
+        tran_idd_off_na  [format %.4f [expr {$tran_idd_off * 1e9}]] \
+        tran_vref_off_mv [format %.4f [expr {abs($tran_vref_off) * 1e3}]] \
+        wake_err_pct     [format %.3f [expr {abs($model_wake - $tran_wake) / $tran_wake * 100}]]]
+    return $figures
+}
+
+# Run main only as a script, so that the tests can source the procs.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} figures]} {
+        puts stderr "model.tcl: [string map {\n { }} $figures]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts "$name = $value"
+    }
+}
