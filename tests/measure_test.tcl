@@ -58,6 +58,7 @@ set expected {
     dvref_falling     {{dvref_mv 7.2 0.01}}
     figures_known     {{idd_na 150 0.5} {vref_mv 500 0.1} {ia_peak_ratio 2.0 0.01}
                        {ikick_na 0.05 0.001}}
+    figures_edge_spike {{ia_peak_ratio 2.0 0.01}}
     ramp_error_known  {{err10u_pct 0.5 0.001} {err10m_pct 2.0 0.001}}
     db1k_lowpass      {{db_1k 40.00 0.05}}
     db1k_gain         {{db_1k -20.00 0.05}}
