@@ -28,11 +28,11 @@ measure-tests:
 model-tests:
 	tclsh tests/model_test.tcl
 
-# drawn cells into build/layout, Magic's log beside them
+# drawn cells and the macro into build/layout, Magic's logs beside them
 layout:
 	mkdir -p build/layout
-	for part in core support; do \
-	  $(MAGIC) layout/lavref_$$part.tcl > build/layout/magic_$$part.log 2>&1 || { tail -20 build/layout/magic_$$part.log; exit 1; }; \
+	for part in lavref_core lavref_support lavref; do \
+	  $(MAGIC) layout/$$part.tcl > build/layout/magic_$$part.log 2>&1 || { tail -20 build/layout/magic_$$part.log; exit 1; }; \
 	done
 
 # every configuration, each judged even when one before it fails

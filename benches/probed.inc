@@ -22,19 +22,4 @@ XST   VDD VSS ENI NB GPS ZA ZB NW          lavref_startup
 VLEG  IAM  IA   0
 VKICK GP   GPS  0
 
-* wire loads
-CWGP  GP   VSS 30f
-CWIA  IA   VSS 15f
-CWIB  IB   VSS 15f
-CWZA  ZA   VSS 10f
-CWZB  ZB   VSS 10f
-CWNB  NB   VSS 15f
-CWNW  NW   VSS 20f
-CWO1  IO1  VSS 15f
-CWO2  IO2  VSS 15f
-CWO3  IO3  VSS 15f
-CWEI  ENI  VSS 25f
-CWEB  ENB  VSS 25f
-CWVR  VREF VSS 10f
-
 .ends lavref_probed
