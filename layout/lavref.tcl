@@ -28,7 +28,9 @@ namespace eval lavref::macro {
 # ------------------------------------------------------------------------------
 
 # Port labels of a built block as a dict of name -> {layer x y} in the
-# block's own um, read from its .mag file.
+# block's own um, read from its .mag file. A label on metal2 next to one of
+# the block's own via2 cuts is taken at that cut on metal3, because a second
+# via2 beside it would break the cut spacing.
 proc lavref::macro::read_ports {cell} {
     set path [file join $::build_folder $cell $cell.mag]
     if {![file isfile $path]} {
@@ -39,20 +41,40 @@ proc lavref::macro::read_ports {cell} {
     close $channel
 
     set unit 0.01
-    set result [dict create]
+    set layer ""
+    set labels {}
+    set cuts {}
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
             set unit [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            dict set result $name [list $layer \
-                [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]]
-        } elseif {[regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            dict set result $name [list $layer \
-                [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        } elseif {$layer eq "via2" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend cuts [list [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]]
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> label_layer x1 y1 x2 y2 name]
+                  || [regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> label_layer x1 y1 x2 y2 name]} {
+            lappend labels $name $label_layer \
+                [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]
         }
     }
-    if {[dict size $result] == 0} {
+    if {$labels eq {}} {
         error "$cell has no port labels in $path"
+    }
+
+    set result [dict create]
+    foreach {name label_layer x y} $labels {
+        if {$label_layer eq "metal2"} {
+            foreach cut $cuts {
+                lassign $cut cx cy
+                if {abs($cx - $x) < 0.6 && abs($cy - $y) < 0.6} {
+                    set label_layer metal3
+                    set x $cx
+                    set y $cy
+                    break
+                }
+            }
+        }
+        dict set result $name [list $label_layer $x $y]
     }
     return $result
 }
@@ -107,10 +129,16 @@ proc lavref::macro::port_of {cell name} {
 
 # Vias from a port's layer up to metal4, or to the metal named, at (x, y).
 # A label on via1 sits on both metal1 and metal2.
+# A stack through metal3 gets a pad of the metal's least area.
 proc lavref::macro::rise_to {top layer x y} {
     set level {metal1 1 via1 2 metal2 2 metal3 3 metal4 4}
-    for {set metal [dict get $level $layer]} {$metal < [dict get $level $top]} {incr metal} {
+    set from [dict get $level $layer]
+    set to   [dict get $level $top]
+    for {set metal $from} {$metal < $to} {incr metal} {
         lavref::via via$metal $x $y
+    }
+    if {$from < 3 && $to > 3} {
+        lavref::paint_box metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     }
 }
 
@@ -233,41 +261,42 @@ proc lavref::macro::at {cell name} {
 proc lavref::draw_lavref {} {
     namespace upvar ::lavref::macro outline outline
 
-    # floor plan: core below, support blocks above the routing channel
-    set y_row  80.0
-    lavref::macro::put lavref_bias      0.0   0.0
-    lavref::macro::put lavref_out     139.0   0.0
+    # floor plan: core below, support blocks above the routing channel, and
+    # 1 um below the core for the vias on its lowest ports
+    set y_row  81.0
+    lavref::macro::put lavref_bias      0.0   1.0
+    lavref::macro::put lavref_out     139.0   1.0
     lavref::macro::put lavref_en        4.5  $y_row
     lavref::macro::put lavref_mirror   12.0  $y_row
     lavref::macro::put lavref_ota      68.6  $y_row
     lavref::macro::put lavref_startup 115.6  $y_row
     set right 184.6
-    set top   131.6
+    set top   132.6
     set outline [list 0 0 $right $top]
 
     # channel between the rows, one metal3 track a net
     set channel {
-        VSS 66.8  {lavref_bias lavref_out lavref_en lavref_ota lavref_startup}
-        VDD 68.3  {lavref_bias lavref_out lavref_en}
-        ENB 69.6  {lavref_bias lavref_out lavref_en}
-        ENI 70.4  {lavref_out lavref_en}
-        NB  71.2  {lavref_bias lavref_startup}
-        ZB  72.0  {lavref_bias lavref_ota lavref_startup}
-        ZA  72.8  {lavref_bias lavref_ota lavref_startup}
-        IB  73.6  {lavref_bias lavref_mirror}
-        IA  74.4  {lavref_bias lavref_mirror}
-        IO3 75.2  {lavref_out lavref_mirror}
-        IO2 76.0  {lavref_out lavref_mirror}
-        IO1 76.8  {lavref_out lavref_mirror}
-        NW  77.6  {lavref_out lavref_ota lavref_startup}
+        VSS 67.8  {lavref_bias lavref_out lavref_en lavref_ota lavref_startup}
+        VDD 69.3  {lavref_bias lavref_out lavref_en}
+        ENB 70.6  {lavref_bias lavref_out lavref_en}
+        ENI 71.4  {lavref_out lavref_en}
+        NB  72.2  {lavref_bias lavref_startup}
+        ZB  73.0  {lavref_bias lavref_ota lavref_startup}
+        ZA  73.8  {lavref_bias lavref_ota lavref_startup}
+        IB  74.6  {lavref_bias lavref_mirror}
+        IA  75.4  {lavref_bias lavref_mirror}
+        IO3 76.2  {lavref_out lavref_mirror}
+        IO2 77.0  {lavref_out lavref_mirror}
+        IO1 77.8  {lavref_out lavref_mirror}
+        NW  78.6  {lavref_out lavref_ota lavref_startup}
     }
 
     # channel above the support blocks
     set upper {
-        GP  127.6 {lavref_mirror lavref_ota lavref_startup}
-        VDD 128.8 {lavref_mirror lavref_ota lavref_startup}
-        ENI 130.0 {lavref_mirror lavref_startup}
-        ENB 130.8 {lavref_ota}
+        GP  128.6 {lavref_mirror lavref_ota lavref_startup}
+        VDD 129.8 {lavref_mirror lavref_ota lavref_startup}
+        ENI 131.0 {lavref_mirror lavref_startup}
+        ENB 131.8 {lavref_ota}
     }
 
     # spines joining the two channels on the left
@@ -290,7 +319,7 @@ proc lavref::draw_lavref {} {
 
     # VREF up out of lavref_out and across to the right edge between two
     # VSS shields, away from EN, ENI and ENB
-    set y_vref 45.0
+    set y_vref 46.0
     lassign [lavref::macro::at lavref_out VREF] layer x_vref y_out
     lavref::macro::rise $layer $x_vref $y_out
     lavref::macro::vertical VREF $x_vref $y_out $y_vref

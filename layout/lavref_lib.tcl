@@ -238,13 +238,14 @@ proc lavref::vwire {layer x y1 y2 width} {
 # Contact squares at their smallest legal size, centred on (x, y). Magic
 # cuts them and paints the metal on both sides. The metals are widened in x
 # for the larger end enclosure of via1 and via2 and for the minimum area of
-# metal1 and metal2 pads.
+# metal1 and metal2 pads, and metal4 is square around via3 for its 0.065 um
+# enclosure on every side.
 proc lavref::via {kind x y} {
     lassign [dict get {
         mcon {0.23 {metal1 0.29 0.29}}
         via1 {0.26 {metal1 0.32 0.26 metal2 0.32 0.26}}
         via2 {0.28 {metal2 0.40 0.30 metal3 0.40 0.40}}
-        via3 {0.32 {metal3 0.38 0.32 metal4 0.38 0.32}}
+        via3 {0.32 {metal3 0.38 0.32 metal4 0.40 0.40}}
     } $kind] size metals
     set half [expr {$size / 2.0}]
     paint_box $kind [expr {$x - $half}] [expr {$y - $half}] \
