@@ -4,13 +4,15 @@
 
 CONFIG  := signoff/lavref.toml
 CORE    := signoff/lavref_core.toml
+SUPPORT := signoff/lavref_support.toml
+MACRO   := signoff/lavref_macro.toml
 RUNS    := runs/lavref_runs.toml
 SIGNOFF := signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test measure-tests model-tests layout signoff plots openloop zero kick crossings mc300 mc_corners escape_corners model-corners duty clean
+.PHONY: all test measure-tests model-tests layout signoff plots curves datasheet openloop zero kick crossings mc300 mc_corners escape_corners model-corners duty clean
 
 # enable bench at typical
 all:
@@ -38,12 +40,22 @@ layout:
 # every configuration, each judged even when one before it fails
 signoff:
 	status=0; \
-	for config in $(CORE) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	for config in $(CORE) $(SUPPORT) $(MACRO) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
 
-# layout picture of the drawn core, committed
+# layout picture of the drawn macro, committed
 plots: layout
-	$(PYTHON) layout/plot_layout.py doc/lavref_core.png build/layout/lavref_bias.gds build/layout/lavref_out.gds
+	$(PYTHON) layout/plot_layout.py doc/lavref.png build/layout/lavref.gds
+
+# typical curves and datasheet from the run folders of the last make test,
+# committed; matplotlib goes into a virtual environment under build
+VENV := build/venv
+curves:
+	test -x $(VENV)/bin/python || { python3 -m venv $(VENV) && $(VENV)/bin/pip install -q matplotlib; }
+	$(VENV)/bin/python doc/plot_curves.py build/signoff/lavref/spec doc
+
+datasheet: duty
+	tclsh doc/datasheet.tcl
 
 # ------------------------------------------------------------------------------
 # Runs outside CI
