@@ -184,6 +184,94 @@ ss_cold), so the fault now removes the limits together with the starting
 guess, as its first version did while both sat in nodeset.inc, and the
 check stops the run again.
 
+3.8 Kick not re-armed with the start-up extracted
+-------------------------------------------------
+
+With lavref_startup simulated from its extraction, the dip to 0.6 V at
+ss_cold never re-armed the kick, and VREF stayed near 0.31 V to the end of
+the record. The schematic of the block, with the other blocks extracted,
+recovered in 169.4 us (149.4 us from the dip to 0.6 V). The cause is the
+load gate CD of the loop comparator. After a dip it carries picoamperes, and
+about a third of its capacitance (wiring to VSS, CT and ZA, the drain
+junctions of XCA) does not follow VDD. On the fall CD stayed 0.2 V up, the
+pair had no headroom left, and LIVE was still at 0.23 V at the bottom of the
+dip. On the return CD lagged by 0.37 V, so XCL2 sourced 2.6 nA into LIVE
+while XCB sank 0.35 nA. LIVE climbed to 0.9 V within 8 us and cut XPDF off
+before SENSE had passed 0.17 V. The loop then decayed (comparator tail from
+0.14 nA to 0.007 nA within 250 us), and CD lagged its falling operating
+point, with XCL1 carrying three times the pair current, so XCL2 kept pace
+with XCB and LIVE never fell. The schematic gets through only because LIVE
+is already low when VDD returns, which also explains why the extraction
+re-armed with its LIVE wiring scaled to 0.7x and not at 0.85x.
+
+The probe below is the dip to 0.6 V at ss_cold with the inner nodes and
+start-up currents saved (scratch copy of the dip deck, extracted).
+
+==================================  ================  ================
+Quantity                            Drawn first       With XCC
+==================================  ================  ================
+CD move on the fall and return      63%, 64%          76%, 77%
+LIVE at the bottom of the dip       0.230 V           0.050 V
+XCL2 just after the return          2.58 nA           0.24 nA
+XCB just after the return           0.35 nA           0.77 nA
+SENSE peak after the return         0.17 V            1.62 V
+==================================  ================  ================
+
+The attempts were these (scratch copies of the extracted dip deck at
+ss_cold, with LIVE and CD doubled by a copy of every extracted capacitor on
+either net where noted).
+
+1. An ideal capacitor from CD to VDD. 20 fF re-armed the dip as drawn. With
+   the doubled wiring the first cut stayed low (LIVE 0.51 V at the bottom of
+   the dip), and 50, 100 and 200 fF re-armed it.
+2. The two pfet dummies of the load row with their gates on CD. At VSG of
+   the load (0.64 to 0.77 V) their channel is depleted, not inverted, and
+   they added only about 18 fF. The dip re-armed as drawn but not with the
+   doubled wiring (LIVE 0.37 V at the bottom and 0.77 V after the return,
+   VREF 0.30 V at 1.8 ms).
+3. XCC, an nfet_01v8_lvt unit of W 3, L 5 with its gate on VDD and its
+   channel on CD, inverted at every corner (95 to 120 fF, 60 to 90 fF at
+   the 0.5 to 0.6 V left in a dip). It is drawn as the right dummy of the
+   pair row, so the pair keeps a unit of the same drawing on each side, and
+   its gate climbs to the VDD rail on a metal3 trunk of its own. The cell
+   keeps its outline of 67.0 x 34.7 um and its ports. This is the design
+   kept.
+
+With XCC the dip row gives the figures below (dip, extracted, worse of the
+two dips first, then the dip to 0.6 V alone).
+
+================  =====================  =====================  =====================
+Corner            Drawn first            With XCC               XCC, wiring doubled
+================  =====================  =====================  =====================
+tt                129.4 us               133.4 us (111.8 us)    128.2 us (106.3 us)
+ss_cold           outside the band       171.0 us (70.5 us)     146.8 us (146.8 us)
+ff_hot            107.1 us               110.0 us (88.8 us)     110.1 us (88.9 us)
+================  =====================  =====================  =====================
+
+The dip to 0.3 V sets the row, because the loop starts from zero current as
+after an EN rise, except at ss_cold with the doubled wiring. There the kick
+still starts with the return, but it is released 28 us earlier (794 against
+822 us) and VREF settles from a 20 mV overshoot. The crossings
+(runs/lavref_runs.toml, every block extracted) gave 156.3 us (ss_hot_low),
+122.3 us (fs_tt), 137.0 us (sf_tt) and 172.7 us (ss_cold_low_rc), with the
+dip to 0.6 V at 60.3 to 135.3 us.
+
+The other rows barely moved, as the table below shows (extracted, before and
+after XCC).
+
+================  =======================  =======================  =======================
+Figure            tt                       ss_cold                  ff_hot
+================  =======================  =======================  =======================
+wake_us           86.86, 86.75             197.68, 197.63           80.30, 80.20
+ia_peak_ratio     1.248, 1.243             1.000, 1.000             1.365, 1.364
+ikick_na          0.00074, 0.00074         0.00052, 0.00052         0.00105, 0.00105
+idd_off (pd)                                                        0.227, 0.233 nA
+================  =======================  =======================  =======================
+
+One kick follows each EN rise at every corner, released within 0.3 us of
+its time before. The escape row at tt gave at most 0.0003% over 30 samples
+with XCC. lavref_startup is clean in DRC and matches in LVS.
+
 4. Output stage
 ===============
 

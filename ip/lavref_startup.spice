@@ -52,6 +52,21 @@
 *   VGS = 0, is the only pull-down on LIVE when every current is zero, so a
 *   dead loop still reads as low.
 *
+* Supply steps
+*   A dip is read through the load gate CD, which carries picoamperes after
+*   the dip. About a third of its capacitance (wiring to VSS, CT and ZA, the
+*   drain junctions of XCA) does not follow VDD, so drawn without help CD
+*   moved by 63 to 64% of the 1 V edges (ss, 0 C, dip to 0.6 V). On the fall
+*   CD stayed 0.2 V up, the pair had no headroom left and LIVE was still at
+*   0.23 V at the bottom. On the return XCL2 sourced 2.6 nA into LIVE against
+*   0.35 nA in XCB, LIVE climbed to 0.9 V before XPDF had lifted SENSE, and
+*   the loop then decayed faster than the comparator could follow. XCC adds 95 to 120 fF from CD to VDD (60 to
+*   90 fF at the 0.5 to 0.6 V left in a dip), about three quarters of the
+*   node, so CD moves by 76 to 77% of both edges. LIVE is then at 0.05 V at
+*   the bottom of the dip and XCL2 carries 0.24 nA on the return, so SENSE
+*   reaches VDD with the supply. CD, about 150 fF in all, settles through the
+*   gm of XCL1 in about 15 us at ss, 0 C, inside the slew of LIVE.
+*
 * Defined levels
 *   While the kick is off, XPU ties DIODE to VDD, XCGN puts the gates of the
 *   XPC chain on VSS and XPCS cuts the chain from SENSE, so every node of the
@@ -147,6 +162,12 @@ XCB    LIVE   ZB     CT     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=5 nf=1 ad=0.8
 * comparator load, diode on the ZA side
 XCL1   CD     CD     VDD    VDD  sky130_fd_pr__pfet_01v8     W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCL2   LIVE   CD     VDD    VDD  sky130_fd_pr__pfet_01v8     W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* load gate held to VDD across supply steps
+* Drawn as the right dummy of the pair row. With VSG of the load on its gate
+* the channel is inverted at every corner, so the full 15 um2 of oxide sits
+* between CD and VDD.
+XCC    CD     VDD    CD     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * comparator tail, a tenth of an NW unit
 XCT1   CT     NW     T1     VSS  sky130_fd_pr__nfet_01v8_lvt W=1.5 L=5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
