@@ -383,6 +383,66 @@ two of them, signoff failed core_vref ("lavref_en, lavref_mirror, lavref_ota,
 lavref_startup has no layout yet; met on the schematic"), because a row of
 an analog configuration is judged on the layouts of every listed cell. The
 configuration now lists the two drawn cells, as the locked limits file
-describes it, and takes the other four blocks as schematics through its
-``[spice] include``. The row then passes at the three corners on the
+describes it, and takes the other four blocks as schematics through the
+includes of ip/lavref.spice. The row then passes at the three corners on the
 extracted core.
+
+6.5 Device currents lost in drawn blocks
+----------------------------------------
+
+The enable bench read mirror leg IA and the start-up's current out of GP from
+the currents of XPA3 and XSG by name. An extracted block has its devices
+renumbered, so with lavref_mirror and lavref_startup drawn those names no
+longer exist. The two figures moved to the kick bench, which wires the
+blocks through a copy of the top cell (``benches/probed.inc``) with
+zero-volt sources on IA and on the start-up's GP port. enable now
+instantiates only the top cell, so the same deck serves every
+configuration, the flat macro included. The port current also holds the
+drain leakage of XSG, so kick_residue reads 0.7 pA at tt where the device
+current read 0.4 fA.
+
+6.6 Wiring spike on the leg probe
+---------------------------------
+
+With lavref_mirror extracted the kick bench read ia_peak_ratio 21.6 at tt
+(1.27 on the schematic). The probe carried a spike of 389 nA for about 6 ns
+at the EN edge, the charge of the mirror's wiring as ENI switches, which no
+device current makes. The kick needs microseconds to pull GP down, so the
+peak is now read from 1 us after the EN edge (``benches/figures.inc``), and
+a test record with such a spike (``figures_edge_spike.sp``) must give the
+kick's own peak.
+
+6.7 Supply current ringing under the trapezoidal rule
+-----------------------------------------------------
+
+A transient of the power-down state with the trapezoidal rule rings on
+i(vdd) by about 1.3 uA from step to step. The mean over 100 us then depends
+on where the window ends: at tt a copy of pd read -2.2 nA over 1100 to
+1200 us, where Gear integration reads 0.080 nA. pd, enable and kick now run
+with Gear integration. idd_off at 70 C and 1.98 V read 0.165 nA before and
+after, and in the model bench's copy of the EN rise at tt the wake-up moved
+from 86.80 to 86.87 us.
+
+6.8 Routes of the macro against the via rules
+---------------------------------------------
+
+The first macro (``layout/lavref.tcl``) failed DRC in both decks: 96 via3
+enclosures (``lavref::via`` painted metal4 of 0.38 x 0.32 um, 0.005 um short
+of the 0.065 um enclosure in y), 81 metal3 islands under the 0.24 um2 area
+where a via2 and a via3 were stacked on a port, and 10 via2 spacings where a
+route landed beside a block's own via2 under its port label. The via3 pad is
+now 0.40 x 0.40 um, a stack through metal3 gets a 0.5 x 0.5 um pad, and a
+port label on metal2 within 0.6 um of the block's own via2 is taken at that
+cut on metal3. Vias on the lowest ports of lavref_out also lay 0.025 um below
+the outline, which the LEF check found, so the core sits 1 um above the
+macro's lower edge.
+
+6.9 LEF pins and size from Magic
+--------------------------------
+
+Setting a pin's class and use with ``::port class`` failed with an empty
+message, because Magic's command is ``magic::port`` and the global name does
+not reach it. The pins are now set with ``magic::port``. The first LEF also
+gave the macro twice its size, because FIXED_BBOX is read in lambda (0.01 um
+in the kit's technology file), not in the internal units that ``box values``
+returns.
