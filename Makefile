@@ -47,15 +47,18 @@ signoff:
 plots: layout
 	$(PYTHON) layout/plot_layout.py doc/lavref.png build/layout/lavref.gds
 
-# typical curves and datasheet from the run folders of the last make test,
-# committed; matplotlib goes into a virtual environment under build
-VENV := build/venv
+# Typical curves and the datasheet from the run folders of a make test in
+# RUN_ROOT (this checkout or a clean clone), committed. matplotlib goes into a
+# virtual environment under build.
+RUN_ROOT ?= .
+VENV     := build/venv
 curves:
 	test -x $(VENV)/bin/python || { python3 -m venv $(VENV) && $(VENV)/bin/pip install -q matplotlib; }
-	$(VENV)/bin/python doc/plot_curves.py build/signoff/lavref/spec doc
+	$(VENV)/bin/python doc/plot_curves.py $(RUN_ROOT)/build/signoff/lavref/spec doc
 
-datasheet: duty
-	tclsh doc/datasheet.tcl
+datasheet:
+	$(MAKE) -C $(RUN_ROOT) duty
+	tclsh doc/datasheet.tcl $(RUN_ROOT)
 
 # ------------------------------------------------------------------------------
 # Runs outside CI

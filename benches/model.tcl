@@ -12,14 +12,28 @@ namespace eval model {
     variable slew_high      0.7
     variable tail_high      0.02
     variable tail_low       0.005
-    variable tail_least     8
+
+    # slew window top as a share of the knee, and its refits
+    variable slew_top       0.9
+    variable slew_passes    20
+
+    # last approach: least raw samples, least error ratio, resampled points
+    variable tail_least     4
     variable tail_ratio     1.2
+    variable tail_points    50
+
+    # knee scan and golden sections
+    variable knee_low       0.2
+    variable knee_high      1.5
+    variable knee_step      0.01
+    variable knee_points    1000
+    variable knee_tolerance 1e-6
+    variable golden_steps   100
 
     # largest residuals of the dc fits
     variable vref_residual  0.2e-3
     variable idd_residual   0.02
 
-    variable bisections     200
     variable record_step_ns 200
     variable model_sources  {model/lavref.sv model/lavref_tb.sv}
 }
@@ -289,35 +303,47 @@ proc model::log_fit {times values origin} {
     return [polyfit $xs $ys 1]
 }
 
-# Phases of the wake-up from an EN-rise record with supply current. The
-# times are in seconds from the EN edge at start.
-proc model::wake_fit {times vrefs supplies start final} {
+# count values evenly spaced from first to last, read off the record
+proc model::resample {times values first last count} {
+    set step [expr {($last - $first) / ($count - 1)}]
+    set grid {}
+    set samples {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {$first + $index * $step}]
+        lappend grid $time
+        lappend samples [wake::value_at $times $values $time]
+    }
+    return [list $grid $samples]
+}
+
+# Slew line through the crossings of the window levels, scaled by scale.
+# Gives the slew and the time where the line leaves VREF = 0.
+proc model::slew_fit {times vrefs start final scale} {
     variable slew_low
     variable slew_high
+
+    set low_level  [expr {$slew_low * $scale}]
+    set high_level [expr {$slew_high * $scale}]
+    set low  [wake::crossing $times $vrefs [expr {$low_level * $final}] $start]
+    set high [wake::crossing $times $vrefs [expr {$high_level * $final}] $start]
+    if {$low eq "" || $high eq ""} {
+        error [format "VREF never rises through %.0f%% and %.0f%% of its final value" \
+            [expr {$low_level * 100}] [expr {$high_level * 100}]]
+    }
+    set slew [expr {($high_level - $low_level) * $final / ($high - $low)}]
+    return [list $slew [expr {$low - $low_level * $final / $slew}]]
+}
+
+# Last approach, as {begin finish sign}. It ends where the error last leaves
+# tail_low and starts where it last leaves tail_high before that. An error
+# that never reaches tail_high after its last change of sign starts at its
+# peak instead.
+proc model::tail_window {times errors start final} {
     variable tail_high
     variable tail_low
     variable tail_least
     variable tail_ratio
-    variable supply_window
-    variable bisections
 
-    # slew through the middle of the rise
-    set low  [wake::crossing $times $vrefs [expr {$slew_low * $final}] $start]
-    set high [wake::crossing $times $vrefs [expr {$slew_high * $final}] $start]
-    if {$low eq "" || $high eq ""} {
-        error [format "VREF never rises through %.0f%% and %.0f%% of its final value" \
-            [expr {$slew_low * 100}] [expr {$slew_high * 100}]]
-    }
-    set slew [expr {($slew_high - $slew_low) * $final / ($high - $low)}]
-    set slew_start [expr {$low - $slew_low * $final / $slew}]
-    set delay [expr {$slew_start - $start}]
-    if {$delay < 0} {
-        error [format "the slew line starts %.3f us before the EN edge" [expr {-$delay * 1e6}]]
-    }
-
-    # last approach: the last fall of the error through tail_low, back to its
-    # peak or to tail_high, whichever comes later
-    set errors [lmap vref $vrefs {expr {$vref - $final}}]
     set last [expr {[llength $times] - 1}]
     for {set exit $last} {$exit >= 0} {incr exit -1} {
         if {abs([lindex $errors $exit]) > $tail_low * $final} {
@@ -328,54 +354,185 @@ proc model::wake_fit {times vrefs supplies start final} {
         error [format "VREF never settles within %.1f%% of its final value" [expr {$tail_low * 100}]]
     }
     set sign [expr {[lindex $errors $exit] > 0 ? 1.0 : -1.0}]
+    set low_level  [expr {$tail_low * $final}]
+    set high_level [expr {$tail_high * $final}]
+    set finish [wake::interpolate [expr {$sign * [lindex $errors $exit]}] [lindex $times $exit] \
+        [expr {$sign * [lindex $errors $exit+1]}] [lindex $times $exit+1] $low_level]
+
     set first $exit
+    set reached 0
     while {$first > 0} {
-        set error_here   [expr {$sign * [lindex $errors $first]}]
-        set error_before [expr {$sign * [lindex $errors $first-1]}]
-        if {$error_before < $error_here || $error_before > $tail_high * $final} {
+        set before [expr {$sign * [lindex $errors $first-1]}]
+        if {$before <= 0} {
+            break
+        }
+        if {$before >= $high_level} {
+            set reached 1
             break
         }
         incr first -1
     }
-    set tail_times  [lrange $times $first $exit]
-    set tail_errors [lmap value [lrange $errors $first $exit] {expr {$sign * $value}}]
-    set count [llength $tail_times]
-    set span [expr {[lindex $tail_errors 0] / [lindex $tail_errors end]}]
+    if {$reached} {
+        set begin [wake::interpolate $before [lindex $times $first-1] \
+            [expr {$sign * [lindex $errors $first]}] [lindex $times $first] $high_level]
+        set peak $high_level
+    } else {
+        set peak 0.0
+        for {set index $first} {$index <= $exit} {incr index} {
+            if {$sign * [lindex $errors $index] > $peak} {
+                set peak  [expr {$sign * [lindex $errors $index]}]
+                set begin [lindex $times $index]
+            }
+        }
+    }
+
+    set count [expr {$exit - $first + 1}]
+    set span  [expr {$peak / $low_level}]
     if {$count < $tail_least || $span < $tail_ratio} {
         error [format "the last approach has %d samples over an error ratio of %.2f, under %d and %.2f" \
             $count $span $tail_least $tail_ratio]
     }
-    set origin [lindex $tail_times 0]
-    lassign [log_fit $tail_times $tail_errors $origin] intercept rate
+    return [list $begin $finish $sign]
+}
+
+# Mean square of the model's VREF against the record's samples, with the
+# knee given and the times counted from the start of the slew line.
+proc model::knee_cost {grid samples slew final tau knee} {
+    set knee_time [expr {$knee * $final / $slew}]
+    set step      [expr {($knee - 1.0) * $final}]
+    set sum 0.0
+    foreach time $grid sample $samples {
+        if {$time < $knee_time} {
+            set model [expr {$slew * $time}]
+        } else {
+            set model [expr {$final + $step * exp(($knee_time - $time) / $tau)}]
+        }
+        set sum [expr {$sum + ($model - $sample) ** 2}]
+    }
+    return [expr {$sum / [llength $grid]}]
+}
+
+# Knee of least squares over the last approach, scanned over knee_low to
+# knee_high and refined by golden sections. A fit from the start of the slew
+# line alone is ruled by the rounded corner at the knee and misses the
+# overshoot that sets the wake-up time. Under 1, two knees can give the same
+# exponential through the last approach, so of the scan's minima the one
+# that fits better from the start of the slew line is taken.
+proc model::knee_fit {times vrefs slew_start begin finish slew final tau} {
+    variable knee_low
+    variable knee_high
+    variable knee_step
+    variable knee_points
+    variable knee_tolerance
+    variable golden_steps
+
+    lassign [resample $times $vrefs $begin $finish $knee_points] grid samples
+    set grid [lmap time $grid {expr {$time - $slew_start}}]
+    set cost [list model::knee_cost $grid $samples $slew $final $tau]
+    lassign [resample $times $vrefs $slew_start $finish $knee_points] grid samples
+    set grid [lmap time $grid {expr {$time - $slew_start}}]
+    set whole [list model::knee_cost $grid $samples $slew $final $tau]
+
+    # scan
+    set steps [expr {int(round(($knee_high - $knee_low) / $knee_step))}]
+    set costs {}
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend costs [{*}$cost [expr {$knee_low + $index * $knee_step}]]
+    }
+    set best ""
+    set best_whole Inf
+    for {set index 1} {$index < $steps} {incr index} {
+        set here [lindex $costs $index]
+        if {$here < [lindex $costs $index-1] && $here <= [lindex $costs $index+1]} {
+            set value [{*}$whole [expr {$knee_low + $index * $knee_step}]]
+            if {$value < $best_whole} {
+                set best $index
+                set best_whole $value
+            }
+        }
+    }
+    if {$best eq ""} {
+        error [format "the least-squares knee lies at the edge of its range, %.2f to %.2f" \
+            $knee_low $knee_high]
+    }
+
+    # golden sections
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set below [expr {$knee_low + ($best - 1) * $knee_step}]
+    set above [expr {$knee_low + ($best + 1) * $knee_step}]
+    set inner [expr {$above - $ratio * ($above - $below)}]
+    set outer [expr {$below + $ratio * ($above - $below)}]
+    set inner_cost [{*}$cost $inner]
+    set outer_cost [{*}$cost $outer]
+    for {set step 0} {$step < $golden_steps && $above - $below > $knee_tolerance} {incr step} {
+        if {$inner_cost < $outer_cost} {
+            set above $outer
+            set outer $inner
+            set outer_cost $inner_cost
+            set inner [expr {$above - $ratio * ($above - $below)}]
+            set inner_cost [{*}$cost $inner]
+        } else {
+            set below $inner
+            set inner $outer
+            set inner_cost $outer_cost
+            set outer [expr {$below + $ratio * ($above - $below)}]
+            set outer_cost [{*}$cost $outer]
+        }
+    }
+    if {$above - $below > $knee_tolerance} {
+        error "the least-squares knee does not converge in $golden_steps golden sections"
+    }
+    return [expr {0.5 * ($below + $above)}]
+}
+
+# Phases of the wake-up from an EN-rise record with supply current. The
+# times are in seconds from the EN edge at start.
+proc model::wake_fit {times vrefs supplies start final} {
+    variable slew_high
+    variable slew_top
+    variable slew_passes
+    variable tail_points
+
+    # rise, through the full slew window
+    set scale 1.0
+    lassign [slew_fit $times $vrefs $start $final $scale] slew slew_start
+
+    # last approach
+    set errors [lmap vref $vrefs {expr {$vref - $final}}]
+    lassign [tail_window $times $errors $start $final] begin finish sign
+    set window [resample $times $errors $begin $finish $tail_points]
+    set tail_errors [lmap value [lindex $window 1] {expr {$sign * $value}}]
+    set rate [lindex [log_fit [lindex $window 0] $tail_errors $begin] 1]
     if {$rate >= 0} {
         error "the last approach does not decay"
     }
     set tau [expr {-1.0 / $rate}]
 
-    # knee: the slew line meets the fitted exponential
-    set gap {{slew slew_start final sign intercept rate origin time} {
-        expr {$slew * ($time - $slew_start) - $final
-              - $sign * exp($intercept + $rate * ($time - $origin))}
-    }}
-    set below $slew_start
-    set above $origin
-    set arguments [list $slew $slew_start $final $sign $intercept $rate $origin]
-    if {[apply $gap {*}$arguments $below] >= 0 || [apply $gap {*}$arguments $above] <= 0} {
-        error "the slew line does not meet the fitted exponential before the last approach"
-    }
-    for {set step 0} {$step < $bisections && $above - $below > 1e-12} {incr step} {
-        set middle [expr {0.5 * ($below + $above)}]
-        if {[apply $gap {*}$arguments $middle] < 0} {
-            set below $middle
-        } else {
-            set above $middle
+    # The slew window must stay under the knee, else it reads the last
+    # approach as slew. A low knee scales the window down and the knee is
+    # fitted again.
+    set settled 0
+    for {set pass 0} {$pass < $slew_passes} {incr pass} {
+        if {$pass > 0} {
+            lassign [slew_fit $times $vrefs $start $final $scale] slew slew_start
         }
+        if {$slew_start < $start} {
+            error [format "the slew line starts %.3f us before the EN edge" \
+                [expr {($start - $slew_start) * 1e6}]]
+        }
+        set knee [knee_fit $times $vrefs $slew_start $begin $finish $slew $final $tau]
+        set next [expr {min(1.0, $slew_top * $knee / $slew_high)}]
+        if {abs($next - $scale) < 1e-4} {
+            set settled 1
+            break
+        }
+        set scale $next
     }
-    if {$above - $below > 1e-12} {
-        error "the knee does not converge in $bisections bisections"
+    if {!$settled} {
+        error "the slew window and the knee do not settle in $slew_passes passes"
     }
-    set knee_time [expr {0.5 * ($below + $above)}]
-    set knee [expr {$slew * ($knee_time - $slew_start) / $final}]
+    set delay [expr {$slew_start - $start}]
+    set knee_time [expr {$slew_start + $knee * $final / $slew}]
 
     # supply current of each phase, and the charge above the final current
     # after the knee, which the model releases with tau

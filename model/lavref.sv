@@ -23,13 +23,22 @@
 //   vref_line                 slope of a straight fit of .dc VDD 1.62 to 1.98 V
 //   idd_0 ... idd_line        the same fits of the supply current
 //   slew                      IO2 on the 2 pF load, the slope between the first
-//                             crossings of 30% and 70% of the final value
+//                             crossings of 30% and 70% of the final value,
+//                             both levels scaled down to keep the upper one
+//                             under 0.9 knee
 //   delay                     start-up kick, from EN crossing ven/2 to the
 //                             slew line extrapolated back to VREF = 0
-//   tau                       log-linear fit of |VREF - final| over the last
-//                             approach, its last fall through 0.5% from its
-//                             peak or from 2%, whichever is later
-//   knee                      VREF / Vf where the slew line meets that fit
+//   tau                       log-linear fit of |VREF - final|, resampled at
+//                             50 even steps, over the last approach: from its
+//                             last fall through 2% (or its peak after the last
+//                             change of sign, if lower) to its last fall
+//                             through 0.5%
+//   knee                      least squares of this model's VREF against the
+//                             record over the last approach, with delay, slew
+//                             and tau as above, scanned over 0.2 to 1.5 and
+//                             refined by golden sections. Of two knees that
+//                             fit there, the one that fits better from the
+//                             start of the slew line is taken.
 //   idd_kick, idd_slew        mean supply current over the delay and the slew
 //   idd_excess                charge drawn above the final current after the
 //                             knee, divided by tau, so that the model draws

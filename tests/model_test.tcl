@@ -199,12 +199,31 @@ case fit_undershoot {
         idd_kick 320e-9 idd_slew 260e-9 idd_excess -25e-9}
 }
 
+# The 70% crossing lies past the knee, so the slew window must come down.
+case fit_low_knee {
+    check_fit model_fit_low_knee.dat {delay 12e-6 slew 5e3 tau 25e-6 knee 0.6
+        idd_kick 300e-9 idd_slew 240e-9 idd_excess 30e-9}
+}
+
+# The window holds about eight ripple periods, and the part period at its
+# edges moves the log-linear tau by about 2%.
+case fit_ripple {
+    set phases [model::wake_fit {*}[read_fit model_fit_ripple.dat]]
+    near tau  [dict get $phases tau]  60e-6 3e-6
+    near knee [dict get $phases knee] 0.95  0.01
+    near slew [dict get $phases slew] 6e3   60
+}
+
 case fit_flat {
     fit_refuses {model::wake_fit {*}[read_fit model_fit_flat.dat 0.5]} "*never rises through 30% and 70%*"
 }
 
 case fit_late {
     fit_refuses {model::wake_fit {*}[read_fit model_fit_late.dat 0.5]} "*never settles within 0.5%*"
+}
+
+case fit_knee_range {
+    fit_refuses {model::wake_fit {*}[read_fit model_fit_peak.dat]} "*knee lies at the edge of its range*"
 }
 
 # ------------------------------------------------------------------------------

@@ -22,24 +22,32 @@ proc enable {time} {
     return [expr {min(1.8, 1.8 * ($time - $::edge) / 10e-9)}]
 }
 
-# the model's own wake-up, with the supply current of each phase
+# The model's own wake-up, with the supply current of each phase. A record
+# settles at $::final unless its phases give their own final.
+# A ripple scales the error after the knee by 1 + ripple sin(2 pi t / period).
 proc wake_vref {phases time} {
+    set final $::final
+    set ripple 0.0
+    set period 1.0
     dict with phases {}
     set elapsed [expr {$time - $::start}]
-    set knee_time [expr {$delay + $knee * $::final / $slew}]
+    set knee_time [expr {$delay + $knee * $final / $slew}]
     if {$elapsed < $delay} {
         return 0.0
     }
     if {$elapsed < $knee_time} {
         return [expr {$slew * ($elapsed - $delay)}]
     }
-    return [expr {$::final + ($knee - 1.0) * $::final * exp(-($elapsed - $knee_time) / $tau)}]
+    set after [expr {$elapsed - $knee_time}]
+    return [expr {$final + ($knee - 1.0) * $final * exp(-$after / $tau)
+                  * (1.0 + $ripple * sin(2.0 * acos(-1.0) * $after / $period))}]
 }
 
 proc wake_supply {phases time} {
+    set final $::final
     dict with phases {}
     set elapsed [expr {$time - $::start}]
-    set knee_time [expr {$delay + $knee * $::final / $slew}]
+    set knee_time [expr {$delay + $knee * $final / $slew}]
     if {$time < $::start} {
         return 0.1e-9
     }
@@ -53,9 +61,10 @@ proc wake_supply {phases time} {
 }
 
 proc breakpoints {phases end} {
+    set final $::final
     dict with phases {}
     set marks [list $::edge [expr {$::edge + 10e-9}] $::start [expr {$::start + $delay}] \
-        [expr {$::start + $delay + $knee * $::final / $slew}]]
+        [expr {$::start + $delay + $knee * $final / $slew}]]
     return [lmap mark $marks {expr {$mark < $end ? $mark : [continue]}}]
 }
 
@@ -98,6 +107,19 @@ set undershoot [dict create delay 12e-6 slew 6e3 knee 0.95 tau 60e-6 \
 
 write_wake model_fit_over.dat  $overshoot  1.7e-3
 write_wake model_fit_under.dat $undershoot 1.7e-3
+
+# Slow slew with a low knee and a fast last approach. Run back in time, the
+# exponential never meets the slew line.
+set low_knee [dict create delay 12e-6 slew 5e3 knee 0.6 tau 25e-6 final 0.47 \
+    idd_kick 300e-9 idd_slew 240e-9 idd_excess 30e-9]
+write_wake model_fit_low_knee.dat $low_knee 1.7e-3
+
+# The error rises and falls again on its way down, so the last approach
+# is not a monotonic fall.
+write_wake model_fit_ripple.dat [dict merge $undershoot {ripple 0.3 period 10e-6}] 1.7e-3
+
+# overshoot past the top of the knee scan
+write_wake model_fit_peak.dat [dict replace $overshoot knee 1.7] 1.7e-3
 
 # VREF ramps too slowly to pass 70% of its final value
 write_wake model_fit_flat.dat [dict replace $undershoot slew 1e2] 1.7e-3
