@@ -272,6 +272,60 @@ One kick follows each EN rise at every corner, released within 0.3 us of
 its time before. The escape row at tt gave at most 0.0003% over 30 samples
 with XCC. lavref_startup is clean in DRC and matches in LVS.
 
+The MOS capacitor had a dc cost. With its source and drain on one node,
+every .dc and .ac operating point of the macro fell into gmin stepping: tc
+at ss_cold took 196 s on the schematic against 14 s without XCC (58 gmin
+notes in its log) and 230 s extracted, and line, stab, psrr and the model
+bench slowed down in the same way. XCC is now the kit's MIM capacitor
+(sky130_fd_pr__cap_mim_m3_1, W 10 um, L 5 um), with its top plate on CD and
+its bottom plate, which carries the larger parasitic to the substrate, on
+VDD. It gives 106 fF (90 fF with the low and 122 fF with the high capacitor
+models) at any voltage, where the MOS capacitor gave 60 to 90 fF in a dip,
+so it keeps about twice the 50 fF that attempt 1 needed with the doubled
+wiring. It lies over the right unit of the kick copy chain, clear of every
+metal3 trunk, with CD on a metal4 riser from the top of the CD trunk and a
+metal3 strap from the bottom plate to the VDD rail. The plate is 10 x 5 um
+rather than square because the MIM rules keep its metal3 1.2 um from the
+channel trunks below, and the cell keeps metal4 2 um inside its top and
+bottom edges for the macro's port runs. The right dummy of the pair row is
+a dummy again. The outline (67.0 x 34.7 um) and the ports are unchanged, and
+lavref_startup and the macro are clean in DRC and match in LVS.
+
+The rows below were run with every block extracted and the MIM capacitor in
+place (signoff sim, one core a run).
+
+=======================  ====================  ====================  ====================
+Figure                   tt                    ss_cold               ff_hot
+=======================  ====================  ====================  ====================
+dip (0.6 V dip alone)    119.4 us (100.0 us)   75.3 us (71.6 us)     103.3 us (87.6 us)
+wake_us                  86.68                 198.08                80.21
+idd_na (enable)          134.96                110.06                168.39
+tc                                             30.11 ppm/C
+line (worse, at 70 C)                          1.79 mV
+pm (stab)                                      68.5 deg
+ia_peak_ratio (kick)                                                 1.361
+ikick_na (kick)                                                      0.00105
+=======================  ====================  ====================  ====================
+
+tc at ss_cold ran in 17.0 s, and its log holds 32 gmin notes (one dynamic
+stepping at each of the 16 operating points, each completed), as it did
+extracted before XCC was added. In a scratch copy of the extracted dip deck
+at ss_cold with every capacitor on LIVE and CD doubled, the dip to 0.6 V
+re-armed: LIVE fell to 0.014 V at the bottom of the dip, SENSE reached
+1.62 V after the return and VREF recovered in 72.2 us. The dip to 0.3 V in
+that copy took 242.5 us, because VREF returned to 0.531 V within 90 us and
+then sagged to 0.528 V at the release of the kick before the loop closed the
+last 1%.
+
+psrr at ss_cold gave no value. Its operating point failed after dynamic gmin
+stepping, true gmin stepping and source stepping, also with the MIM
+capacitor taken out of the extracted netlist, whereas the netlist before XCC
+converged. The extracted startup differs from that one in dc only by the
+order of its elements, so the operating point of the psrr deck is near the
+edge of convergence. With the iteration limits that stab.sp sets
+(itl1=1000, itl2=2000) a scratch copy converged after one dynamic gmin
+stepping and gave 44.46 dB, the value before XCC.
+
 4. Output stage
 ===============
 

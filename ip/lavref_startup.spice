@@ -60,12 +60,18 @@
 *   CD stayed 0.2 V up, the pair had no headroom left and LIVE was still at
 *   0.23 V at the bottom. On the return XCL2 sourced 2.6 nA into LIVE against
 *   0.35 nA in XCB, LIVE climbed to 0.9 V before XPDF had lifted SENSE, and
-*   the loop then decayed faster than the comparator could follow. XCC adds 95 to 120 fF from CD to VDD (60 to
-*   90 fF at the 0.5 to 0.6 V left in a dip), about three quarters of the
-*   node, so CD moves by 76 to 77% of both edges. LIVE is then at 0.05 V at
-*   the bottom of the dip and XCL2 carries 0.24 nA on the return, so SENSE
-*   reaches VDD with the supply. CD, about 150 fF in all, settles through the
-*   gm of XCL1 in about 15 us at ss, 0 C, inside the slew of LIVE.
+*   the loop then decayed faster than the comparator could follow.
+*   XCC, the kit's MIM capacitor of 10 x 5 um, holds CD to VDD. It gives
+*   106 fF (90 fF with the low and 122 fF with the high capacitor models)
+*   at any voltage left in a dip, about three quarters of the node, so CD
+*   moves with both edges, LIVE is near VSS at the bottom of the dip and
+*   XCL2 sources almost nothing on the return, and SENSE reaches VDD with
+*   the supply. An ideal capacitor re-armed the dip to 0.6 V (ss, 0 C) at
+*   20 fF as drawn and at 50 fF with the wiring of LIVE and CD doubled, so
+*   even the low model keeps a margin near two. CD, about 150 fF in all,
+*   settles through the gm of XCL1 in about 15 us at ss, 0 C, inside the
+*   slew of LIVE. A MOS capacitor here, with source and drain on one node,
+*   sent every dc and ac operating point into gmin stepping.
 *
 * Defined levels
 *   While the kick is off, XPU ties DIODE to VDD, XCGN puts the gates of the
@@ -164,10 +170,9 @@ XCL1   CD     CD     VDD    VDD  sky130_fd_pr__pfet_01v8     W=1 L=4 nf=1 ad=0.2
 XCL2   LIVE   CD     VDD    VDD  sky130_fd_pr__pfet_01v8     W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * load gate held to VDD across supply steps
-* Drawn as the right dummy of the pair row. With VSG of the load on its gate
-* the channel is inverted at every corner, so the full 15 um2 of oxide sits
-* between CD and VDD.
-XCC    CD     VDD    CD     VSS  sky130_fd_pr__nfet_01v8_lvt W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* About 100 fF, twice the 50 fF that re-armed the worst dip with doubled
+* wiring. Top plate on CD, so the bottom plate's substrate load is on VDD.
+XCC    CD     VDD    sky130_fd_pr__cap_mim_m3_1  W=10 L=5
 
 * comparator tail, a tenth of an NW unit
 XCT1   CT     NW     T1     VSS  sky130_fd_pr__nfet_01v8_lvt W=1.5 L=5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58

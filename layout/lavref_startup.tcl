@@ -176,7 +176,7 @@ proc lavref::draw_lavref_startup {} {
         KICKB -31.645  VDD  -24.155  VSS_L -22.6    KICK  -21.445 \
         C15   -19.245  CG   -17.045  L0    -13.555  DIODE -12.645 \
         GP    -11.355  SENSE -10.5   ENI    5.8     LIVE   16.555 \
-        CD     25.845  VDD_R 27.9    NB    30.0    VSS_R  31.8]
+        CD     25.845  NB    30.0    VSS_R  31.8]
 
     # long rows: three units a row
     set long_x {-22.38 0.0 22.38}
@@ -207,15 +207,12 @@ proc lavref::draw_lavref_startup {} {
     # --------------------------------------------------------------------------
     # Comparator
     # --------------------------------------------------------------------------
-    # One row, dummy A1 B A2 XCC. The two ZA units sit on either side of
+    # One row, dummy A1 B A2 dummy. The two ZA units sit on either side of
     # the ZB unit, so the 2:1 pair shares its centroid and a linear gradient
     # leaves the -24 mV threshold unchanged. A1 and A2 mirror each other
     # about B, drains outside and sources inside. Gates face down on to the
     # ports, diffusions climb to the channel above. B stands under the LIVE
-    # trunk, so LIVE has no track of its own here. XCC takes the place of
-    # the right dummy, with the same drawing, so the pair still sees a unit
-    # on each side. Its diffusions join CD in the channel and its gate pad
-    # climbs to the VDD rail on a trunk of its own.
+    # trunk, so LIVE has no track of its own here.
 
     set x_za 7.71
     set x_zb 13.91
@@ -223,18 +220,19 @@ proc lavref::draw_lavref_startup {} {
     set row [dict create]
     foreach {name cell x} [list \
         ct2 $tail -10.89  ct1 $tail -4.69  dummy_l $pair 1.51  a1 $pair $x_za \
-        b $pair $x_zb  a2 $pair $x_za2  cap $pair 26.31] {
+        b $pair $x_zb  a2 $pair $x_za2  dummy_r $pair 26.31] {
         dict set row $name [lavref::lavref_startup_put $cell $x $y_cmp v]
     }
-    lavref::lavref_startup_tie [dict get $row dummy_l] $y_vss
+    foreach name {dummy_l dummy_r} {
+        lavref::lavref_startup_tie [dict get $row $name] $y_vss
+    }
 
-    # pair, tail and XCC
+    # pair and tail
     foreach {name left_net right_net} {
-        a1      CD CT
-        b       CT LIVE
-        a2      CT CD
-        cap     CD CD
-        ct1     {} CT
+        a1  CD CT
+        b   CT LIVE
+        a2  CT CD
+        ct1 {} CT
     } {
         set device [dict get $row $name]
         if {$left_net ne ""} {
@@ -244,7 +242,6 @@ proc lavref::draw_lavref_startup {} {
     }
     lavref::lavref_startup_strap [dict get $row ct2 d] [dict get $row ct1 s]
     lavref::lavref_startup_run [dict get $row ct2 s] $t0
-    set y_cap_gate [lindex [lavref::centre [dict get $row cap gt]] 1]
 
     # ZA across A1 and A2, ZB and NW straight down to their ports
     foreach x [list $x_za $x_za2] name {a1 a2} {
@@ -562,7 +559,6 @@ proc lavref::draw_lavref_startup {} {
     # points off the channels: stacks on metal1 and vias on metal2
     set stacks [dict create \
         VDD   [list $u0 $u1 $u2] \
-        VDD_R [list $y_cap_gate] \
         VSS_L [list $t3] \
         CG    $cg_points \
         ENI   [list [lindex [lavref::centre $q4_bar] 1] [expr {$q2 + 0.8}]] \
@@ -570,7 +566,6 @@ proc lavref::draw_lavref_startup {} {
         VSS_R [list $t0 $t1 $t2 $t3]]
     set vias [dict create \
         VDD   [list $u3] \
-        VDD_R [list $u3] \
         C15   [list $p0] \
         L0    [list $q4] \
         GP    [list $y_top_port] \
@@ -608,6 +603,36 @@ proc lavref::draw_lavref_startup {} {
         }
         set ys [lsort -real $ys]
         lavref::vwire metal3 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
+    }
+
+    # --------------------------------------------------------------------------
+    # Load gate capacitor
+    # --------------------------------------------------------------------------
+    # XCC lies over the right unit of the kick copy chain, clear of every
+    # metal3 trunk, so its VDD bottom plate shields the chain and couples
+    # into no signal of the comparator. It is drawn 10 x 5 um rather than
+    # square because the plate must keep 1.2 um from the tops of the
+    # channel trunks and its metal4 2 um from the top edge, where the macro
+    # runs metal4 out of the ports. The top plate takes CD on a metal4 riser
+    # from the top of the CD trunk, and a metal3 strap joins the bottom
+    # plate to the VDD rail.
+
+    set mim [lavref::device cap_mim_m3_1 10 5]
+    lassign [dict get $lavref::pins $mim extent] x1 y1 x2 y2
+    set x_cd  [dict get $trunk CD]
+    set x_cap [expr {$x_cd - 1.0}]
+    set y_cap [expr {$top - 5.7}]
+    set plate [dict get [lavref::place $mim [expr {$x_cap - ($x2 - $x1) / 2.0}] \
+        [expr {$y_cap - ($y2 - $y1) / 2.0}]] extent]
+
+    set y_riser [dict get $track_y up CD]
+    lavref::via via3 $x_cd $y_riser
+    lavref::vwire metal4 $x_cd $y_riser $y_cap 0.4
+
+    lavref::paint_box metal3 [expr {$x_cap + 0.5}] [lindex $plate 3] \
+        [expr {$x_cap + 3.5}] [expr {$u3 + 0.2}]
+    foreach dx {1.0 2.0 3.0} {
+        lavref::via via2 [expr {$x_cap + $dx}] $u3
     }
 
     # --------------------------------------------------------------------------
