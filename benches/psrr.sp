@@ -15,6 +15,10 @@ xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdut vdd 0 en vref lavref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+* iteration limits
+* With every block extracted, the operating point at ss_cold needs more
+* gmin-stepping iterations than the defaults, as tc, line and stab do.
+.option itl1=1000 itl2=2000
 .include benches/nodeset.inc
 .include benches/opcheck.inc
 

@@ -324,7 +324,9 @@ converged. The extracted startup differs from that one in dc only by the
 order of its elements, so the operating point of the psrr deck is near the
 edge of convergence. With the iteration limits that stab.sp sets
 (itl1=1000, itl2=2000) a scratch copy converged after one dynamic gmin
-stepping and gave 44.46 dB, the value before XCC.
+stepping and gave 44.46 dB, the value before XCC. psrr.sp now sets those
+limits too, so with every block drawn all five dc and ac decks need them
+(section 3.7), and psrr gives 44.46 dB at ss_cold in its own run.
 
 4. Output stage
 ===============

@@ -226,18 +226,20 @@ the test or run that covers each.
        iteration limits and a starting guess.
      - XPU ties DIODE to VDD while the kick is off, the chain gates go to
        VSS and XPCS cuts the chain from SENSE. psrr now converges at the
-       default limits. tc, line, stab and zero still need them at 0 C,
-       which was traced to the series stacks of the Schmitt trigger
-       (design notes, section 3.7), and keep them in their own decks.
-     - psrr at the default limits at every corner in CI. The other four
-       benches remain open on this point.
+       default limits on the schematic. tc, line, stab and zero still need
+       them at 0 C, which was traced to the series stacks of the Schmitt
+       trigger (design notes, section 3.7), and keep them in their own
+       decks. With every block extracted psrr needs them again at
+       ss_cold (design notes, section 3.8).
+     - Open. The five dc and ac benches set the raised limits in their
+       own decks.
    * - R5
      - note
      - The enabled current at ff_hot reached 200.6 nA in one of 30
        mismatch samples of the first cut. The specification bounds the
        current at typical only.
      - None needed.
-     - The current at each corner is stated in README.md, section 2.
+     - The current at each corner is stated in the datasheet, section 4.
 
 5. Results of the runs named in section 4
 =========================================
@@ -268,8 +270,85 @@ other blocks as schematics. Each names the command that made it.
        schematic 10 of 30 seeds stayed high, up to 109.7% from the EN case.
    * - R4
      - ``signoff run signoff/lavref.toml`` (psrr)
-     - psrr converges at the default limits at the three corners (42.7 dB
-       worst, ss_cold). tc, line, stab and zero keep the raised limits.
+     - With the core extracted, psrr converged at the default limits at
+       the three corners (42.7 dB worst, ss_cold). With every block
+       extracted its operating point at ss_cold failed at the defaults, so
+       all five dc and ac decks keep the raised limits.
    * - R5
      - ``make mc_corners``
      - At ff_hot the supply current over 50 seeds is 155 to 186 nA.
+
+6. Review of the drawn macro
+============================
+
+The four support blocks and the whole macro were drawn, and every row was
+simulated again with all six blocks extracted, the macro extracted flat
+(lavref_macro) and the model fitted at each corner. The failures found on
+the way are listed below, with the fix and the test or run that covers
+each. The design notes give each one's cause in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - serious
+     - With lavref_startup extracted, the kick never re-armed after the
+       dip to 0.6 V at ss_cold and VREF stayed near 0.31 V. The comparator's
+       load gate CD followed only 63% of a VDD step, so the load sourced
+       more than the pair sank and LIVE stayed high.
+     - A capacitor from CD to VDD holds CD to supply steps (design notes,
+       section 3.8).
+     - dip at every corner in CI with every block extracted, and the dip
+       crossings once.
+   * - M2
+     - moderate
+     - The enable bench read the kick's leg and residue from device
+       currents by name, which an extracted block no longer has.
+     - The kick bench wires the blocks through a probed copy of the top
+       cell with zero-volt sources on IA and on the start-up's GP port.
+     - kick_peak and kick_residue rows at every corner.
+   * - M3
+     - moderate
+     - The probe on IA read ia_peak_ratio 21.6 at tt from a 6 ns charge
+       spike of the extracted mirror's wiring at the EN edge.
+     - The peak is read from 1 us after the EN edge.
+     - test case figures_edge_spike in ``tests/measure_test.tcl``.
+   * - M4
+     - moderate
+     - Under the trapezoidal rule i(vdd) rings by about 1.3 uA from step to
+       step, and a 100 us mean of the power-down current read 2.2 nA
+       where the current is 0.08 nA.
+     - pd, enable and kick run with Gear integration.
+     - idd_off and idd_on rows, and the model bench's own transients.
+   * - M5
+     - moderate
+     - The model bench stopped with no figure on a slow rise followed by a
+       fast last approach, which both planted circuit faults produce, so a
+       fault could not move a model figure.
+     - The knee is fitted by least squares over the last approach, and
+       the window of the last approach is found from error levels.
+     - ``tests/model_test.tcl`` (a slow-rise record and a rippled approach),
+       and fault io2_unit_missing, whose comment gives the model's moved
+       figures.
+   * - M6
+     - moderate
+     - A planted fault that patches a drawn block's schematic alone stops
+       at LVS, which is a crash and not a catch.
+     - The faults in drawn blocks patch the schematic and the layout
+       script alike and rebuild the layout.
+     - faults ota_tail_latch and io2_unit_missing, each with
+       ``build = "make layout"``.
+   * - M7
+     - moderate
+     - The first fix of M1, a MOS capacitor with source and drain on CD,
+       put every dc and ac operating point into gmin stepping: tc at
+       ss_cold took 196 s on the schematic against 14 s.
+     - The capacitor is the kit's MIM capacitor, 10 x 5 um, top plate on
+       CD.
+     - tc at ss_cold runs in 17 s with every block extracted, and CI time.
