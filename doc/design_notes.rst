@@ -176,7 +176,8 @@ chain node sits at VDD. The attempts were these.
    even at 200).
 
 The Schmitt trigger is needed (header of lavref_startup.spice), so tc, line, stab and zero keep itl1 = 1000 and
-itl2 = 2000 in their own decks, and psrr runs at the defaults. The
+itl2 = 2000 in their own decks, and psrr ran at the defaults until every
+block was drawn (section 3.8). The
 starting guess in nodeset.inc stays for every dc and ac bench. With the
 limits in stab itself, the planted fault stab_fallback no longer stopped the
 run (the 10 ps fallback converged on the balanced point, pm 69.3 deg at
