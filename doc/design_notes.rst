@@ -503,3 +503,14 @@ not reach it. The pins are now set with ``magic::port``. The first LEF also
 gave the macro twice its size, because FIXED_BBOX is read in lambda (0.01 um
 in the kit's technology file), not in the internal units that ``box values``
 returns.
+
+6.10 Planted fallback that no longer converged
+----------------------------------------------
+
+With every block extracted, the planted fault stab_fallback stopped on an
+ngspice error ("Transient op failed, timestep too small") instead of on the
+operating-point check, because its 10 ps fallback transient no longer
+converged at all. The fault's command then failed without the message that
+shows the check at work. The patch now runs the fallback over 10 us in
+100 ns steps, which ends before the loop has settled, and the check stops
+the run at ss_cold with ZA - ZB over 2 mV.
