@@ -14,6 +14,7 @@ package require json
 set root [file dirname [file dirname [file normalize [info script]]]]
 set corners {tt ss_cold ff_hot}
 set configurations {lavref lavref_core lavref_support lavref_macro}
+set models {model_wake}
 
 # ------------------------------------------------------------------------------
 # Inputs
@@ -68,7 +69,13 @@ proc number {value} {
         return 0
     }
     set magnitude [expr {abs($value)}]
-    if {$magnitude >= 1e-3 && $magnitude < 1e5} {
+    if {$magnitude >= 1000 && $magnitude < 1e6} {
+        return [format %.0f $value]
+    }
+    if {$magnitude >= 100 && $magnitude < 1000} {
+        return [format %.1f $value]
+    }
+    if {$magnitude >= 1e-3 && $magnitude < 100} {
         return [format %.4g $value]
     }
     return [format %.2e $value]
@@ -150,11 +157,18 @@ proc unit_of {values row} {
     return ""
 }
 
+# The netlist column of values.csv in the datasheet's words. A command
+# bench's figure is the model's.
 proc source_of {values row} {
+    set words {configured {extracted leaf cells} extracted {extracted macro} schematic schematic}
     set sources {}
     foreach entry $values {
         if {[dict get $entry row] eq $row} {
-            lappend sources [dict get $entry netlist]
+            set netlist [dict get $entry netlist]
+            if {![dict exists $words $netlist]} {
+                error "unknown netlist in values.csv: $netlist"
+            }
+            lappend sources [dict get $words $netlist]
         }
     }
     return [join [lsort -unique $sources] ", "]
@@ -165,7 +179,7 @@ proc source_of {values row} {
 # ------------------------------------------------------------------------------
 
 proc rows_table {folder} {
-    global corners
+    global corners models
     set values [read_values $folder]
     set report [read_report $folder]
     set stretch [stretch_rows $report]
@@ -183,12 +197,16 @@ proc rows_table {folder} {
         set cells [list $name "$words $unit"]
         foreach corner $corners {
             set value [worst $values $name $corner $words]
-            lappend cells [expr {$value eq {} ? "not run" : [number $value]}]
+            lappend cells [expr {$value eq {} ? "-" : [number $value]}]
         }
-        lappend cells [dict get $item status] [source_of $values $name]
+        set source [source_of $values $name]
+        if {$name in $models} {
+            set source "model against $source"
+        }
+        lappend cells [dict get $item status] $source
         lappend lines $cells
     }
-    return [table {Row Limit tt ss_cold ff_hot Status Source} $lines]
+    return "[table {Row Limit tt ss_cold ff_hot Status Source} $lines]\n\nA dash marks a corner outside the row's own corners."
 }
 
 proc drawn_table {run} {
@@ -213,7 +231,7 @@ proc drawn_table {run} {
             set cells [list $name $row "$words [unit_of $values $row]"]
             foreach corner $corners {
                 set value [worst $values $row $corner $words]
-                lappend cells [expr {$value eq {} ? "not run" : [number $value]}]
+                lappend cells [expr {$value eq {} ? "-" : [number $value]}]
             }
             lappend cells $drc $lvs [dict get $report verdict]
             lappend lines $cells
@@ -222,23 +240,88 @@ proc drawn_table {run} {
     return [table {Configuration Row Limit tt ss_cold ff_hot DRC LVS Verdict} $lines]
 }
 
+# a figure printed as "name = number" in a run's log
+proc printed {path name} {
+    if {![regexp -line "^$name = (\\S+)\$" [slurp $path] -> value] || ![string is double -strict $value]} {
+        error "no $name in $path"
+    }
+    return $value
+}
+
 # enabled supply current printed by the enable run of each corner
 proc current_table {folder} {
     global corners
     set cells {}
     foreach corner $corners {
-        set log [slurp [file join $folder spec enable $corner run.log]]
-        if {![regexp -line {^idd_na = (\S+)$} $log -> value]} {
-            error "no idd_na in the enable run at $corner"
-        }
-        lappend cells "[number $value] nA"
+        lappend cells "[number [printed [file join $folder spec enable $corner run.log] idd_na]] nA"
     }
     return [table $corners [list $cells]]
 }
 
-# fitted parameters of the model bench at each corner
+# the enable bench on the whole macro extracted flat
+proc macro_table {folder} {
+    global corners
+    set rows {}
+    foreach {name words log} {
+        vref_v  {VREF (V)}            post.log
+        wake_us {Wake-up (us)}        post.log
+        idd_na  {Supply current (nA)} run.log
+    } {
+        set cells [list $words]
+        foreach corner $corners {
+            lappend cells [number [printed [file join $folder spec enable $corner $log] $name]]
+        }
+        lappend rows $cells
+    }
+    return [table [list Figure {*}$corners] $rows]
+}
+
+# Figures of the model bench at each corner, the model's beside the
+# transistors' of the same run, then the fitted parameters with their units.
 proc model_table {folder} {
     global corners
+    set units {
+        temp_ref C vdd_ref V vref_0 V vref_t1 V/C vref_t2 V/C2 vref_line V/V
+        idd_0 A idd_t1 A/C idd_t2 A/C2 idd_line A/V idd_off A delay s slew V/s
+        knee - tau s idd_kick A idd_slew A idd_excess A
+    }
+    set compared {
+        wake_us {Wake-up (us)} vref_v {VREF (V)} idd_na {Supply current (nA)}
+        idd_off_na {Power-down current (nA)}
+    }
+    set figures [dict create]
+    foreach corner $corners {
+        set path [file join $folder spec model $corner command.log]
+        foreach line [split [slurp $path] \n] {
+            if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+                if {![string is double -strict $value]} {
+                    error "$path: not a number: $line"
+                }
+                dict set figures $corner $name $value
+            }
+        }
+    }
+    set lines {}
+    dict for {name words} $compared {
+        set cells [list $words]
+        foreach corner $corners {
+            foreach key [list $name tran_$name] {
+                if {![dict exists $figures $corner $key]} {
+                    error "the model bench at $corner printed no $key"
+                }
+            }
+            lappend cells "[number [dict get $figures $corner $name]] / [number [dict get $figures $corner tran_$name]]"
+        }
+        lappend lines $cells
+    }
+    set cells [list {wake_err_pct (%)}]
+    foreach corner $corners {
+        lappend cells [number [dict get $figures $corner wake_err_pct]]
+    }
+    lappend lines $cells
+    set result "The model's figures are given beside the transistors' of the same run\n(model / transistors).\n\n"
+    append result [table [list Figure {*}$corners] $lines]
+
     set parameters [dict create]
     set names {}
     foreach corner $corners {
@@ -260,7 +343,10 @@ proc model_table {folder} {
     }
     set lines {}
     foreach name $names {
-        set cells [list $name]
+        if {![dict exists $units $name]} {
+            error "no unit for the model parameter $name"
+        }
+        set cells [list $name [dict get $units $name]]
         foreach corner $corners {
             if {![dict exists $parameters $name $corner]} {
                 error "the model bench at $corner lacks $name"
@@ -269,7 +355,9 @@ proc model_table {folder} {
         }
         lappend lines $cells
     }
-    return [table [list Parameter {*}$corners] $lines]
+    append result "\n\nThe fitted parameters are listed below in SI units.\n\n"
+    append result [table [list Parameter Unit {*}$corners] $lines]
+    return $result
 }
 
 # mean supply current of the model against the off time, a column a corner
@@ -330,13 +418,26 @@ proc layout_tables {run lef} {
         if {![regexp {LAYER (\S+) ;\s*RECT (\S+) (\S+) (\S+) (\S+) ;} $body -> layer x1 y1 x2 y2]} {
             error "$lef: pin $name has no rectangle"
         }
-        regexp {DIRECTION (\S+) ;} $body -> direction
-        lappend pins [list $name [string tolower $direction] $layer \
-            [format "%.2f, %.2f" [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]]
+        if {![regexp {DIRECTION (\S+) ;} $body -> direction]} {
+            error "$lef: pin $name has no direction"
+        }
+        if {$x1 == 0} {
+            set place [format "left edge, y %.2f" [expr {($y1 + $y2) / 2.0}]]
+        } elseif {$x2 == $width} {
+            set place [format "right edge, y %.2f" [expr {($y1 + $y2) / 2.0}]]
+        } elseif {$y1 == 0} {
+            set place [format "lower edge, x %.2f" [expr {($x1 + $x2) / 2.0}]]
+        } elseif {$y2 == $height} {
+            set place [format "upper edge, x %.2f" [expr {($x1 + $x2) / 2.0}]]
+        } else {
+            error "$lef: pin $name does not reach an edge"
+        }
+        lappend pins [list $name [string tolower $direction] $layer $place \
+            [format "%.2f x %.2f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]]
     }
     set area [format %.0f [expr {$width * $height}]]
-    set result "The macro measures $width x $height um ($area um2). Its pins are listed\nbelow, each at the centre of its shape, in um from the lower left corner.\n\n"
-    append result [table {Pin Direction Layer Position} $pins]
+    set result "The macro measures [format %.2f $width] x [format %.2f $height] um ($area um2). Its pins are listed\nbelow, in um from the lower left corner, with the size of each pin shape.\n\n"
+    append result [table {Pin Direction Layer Position Shape} $pins]
 
     set blocks {}
     foreach name {lavref_core lavref_support lavref_macro} {
@@ -347,7 +448,7 @@ proc layout_tables {run lef} {
                 if {[dict exists $report checks pex figures $cell.wiring_fF value]} {
                     set wiring [number [dict get $report checks pex figures $cell.wiring_fF value]]
                 }
-                dict set blocks $cell [list [number [dict get $entry value]] $wiring $name]
+                dict set blocks $cell [list [format %.0f [dict get $entry value]] $wiring $name]
             }
         }
     }
@@ -370,7 +471,7 @@ proc pending_text {path} {
     }
     set text "11. Open items\n==============\n\n"
     if {$rows eq {}} {
-        append text "signoff/pending is empty: no row is open and every part is built."
+        append text "signoff/pending is empty: every row is met, no row is recorded as out of\nreach, and every part is built."
     } else {
         append text "The rows below stand in signoff/pending and are printed by CI.\n\n"
         append text [table {Key Reason} $rows]
@@ -411,6 +512,7 @@ proc main {arguments} {
         @ROWS@    [rows_table [file join $run lavref]] \
         @DRAWN@   [drawn_table $run] \
         @CURRENT@ [current_table [file join $run lavref]] \
+        @MACRO@   [macro_table [file join $run lavref_macro]] \
         @DUTY@    [duty_table [file join $checkout build lavref_duty.csv]] \
         @MODEL@   [model_table [file join $run lavref]] \
         @LAYOUT@  [layout_tables $run [file join $checkout build layout lavref.lef]] \

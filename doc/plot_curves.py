@@ -67,7 +67,7 @@ def plot_temperature(run, folder):
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
     axes.grid(True, alpha=0.3)
-    axes.legend()
+    axes.legend(loc="center right")
     save(figure, folder, "vref_temp.png")
 
 
@@ -126,12 +126,13 @@ def plot_dip(run, folder):
                 top.plot(times, supplies, "k", linestyle=line_style)
             bottom.plot(times, vrefs, STYLE[corner], linestyle=line_style,
                         label=f"{corner}, dip to {level}")
-    top.set_ylabel("VDD (V)")
+    top.set_ylabel("VDD at tt (V)")
     top.grid(True, alpha=0.3)
+    bottom.set_xlim(650, 1100)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("VREF (mV)")
     bottom.grid(True, alpha=0.3)
-    bottom.legend(fontsize="small", ncol=3)
+    bottom.legend(fontsize="small", ncol=2, loc="lower right")
     save(figure, folder, "dip.png")
 
 
