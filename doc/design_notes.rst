@@ -514,3 +514,28 @@ converged at all. The fault's command then failed without the message that
 shows the check at work. The patch now runs the fallback over 10 us in
 100 ns steps, which ends before the loop has settled, and the check stops
 the run at ss_cold with ZA - ZB over 2 mV.
+
+7. Model
+========
+
+7.1 Knee fit that stopped on a faulted circuit
+----------------------------------------------
+
+The model bench first took the knee where the slew line meets the
+exponential of the last approach run back in time. With one IO2 mirror unit
+missing (fault io2_unit_missing) the rise at tt is slow (5.1 mV/us) and the
+last approach fast (tau 24.9 us), so the exponential run back to the start
+of the slew lies 0.67 V under the final value of 0.47 V and never meets the
+line, and the bench stopped with no figure. ota_tail_latch broke it the same
+way, and at ff_hot the window of the last approach held only 6 samples. A
+bench that stops cannot show a fault moving the model's figures.
+
+A least-squares knee over the whole record from the start of the slew was
+tried first. The model's sharp corner then dominated the fit and missed the
+overshoot that sets the wake-up, which read 60.8 against 86.9 us at tt (30%)
+and 61.4 against 80.3 us at ff_hot (24%), over the 15% of model_wake. The
+knee is now fitted by least squares over the last approach alone, whose
+window runs from the error's last fall through 2% to its last fall through
+0.5%, resampled at 50 even steps. The clean circuit then reads 1.4%, 2.1%
+and 0.5% at tt, ss_cold and ff_hot, and the faulted copy prints its figures
+at every corner (the fault's entry in signoff/lavref.toml gives them).
