@@ -6,25 +6,6 @@
 # Helpers
 # ------------------------------------------------------------------------------
 
-# Place a device cell with the centre of its extent at (x, y).
-proc lavref::lavref_bias_centred {cell x y} {
-    lassign [dict get $lavref::pins $cell extent] x1 y1 x2 y2
-    return [lavref::place $cell [expr {$x - ($x2 - $x1) / 2.0}] \
-        [expr {$y - ($y2 - $y1) / 2.0}]]
-}
-
-# Place a device cell turned by orientation, with the centre of its extent
-# at x and the centre line of its diffusion at y.
-proc lavref::lavref_bias_align {cell x y orientation} {
-    set pins [dict get $lavref::pins $cell]
-    set extent [lavref::transform_box $orientation [dict get $pins extent]]
-    set stripe [lavref::transform_box $orientation [dict get $pins s]]
-    lassign $extent x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - [lindex [lavref::centre $stripe] 1]}]
-    return [lavref::place $cell [expr {$x1 + $dx}] [expr {$y1 + $dy}] $orientation]
-}
-
 # Tie a dummy's gate pads and both diffusions together on metal1 and join
 # them to the tap metal1 centred on tap_y. The jumper leaves from a pad
 # where one lies between the diffusion and the tap, else from both stripes.
@@ -171,13 +152,13 @@ proc lavref::draw_lavref_bias {} {
         }
 
         foreach x [list [expr {-$dummy_x}] $dummy_x] {
-            lavref::lavref_bias_tie [lavref::lavref_bias_align $string $x $y $orientation] $tap_y
+            lavref::lavref_bias_tie [lavref::align $string $x $y $orientation] $tap_y
         }
 
         # units and series links
         set units {}
         foreach x $long_columns {
-            lappend units [lavref::lavref_bias_align $string $x $y $orientation]
+            lappend units [lavref::align $string $x $y $orientation]
         }
         foreach index {0 1 2} {
             if {$kind eq "M3S3" && $index == 1} {
@@ -316,7 +297,7 @@ proc lavref::draw_lavref_bias {} {
         set tap_y [lindex $pair_taps [expr {$row + 1}]]
 
         foreach x [list [expr {-2.5 * $pair_pitch}] [expr {2.5 * $pair_pitch}]] {
-            lavref::lavref_bias_tie [lavref::lavref_bias_centred $unit $x $y] $tap_y
+            lavref::lavref_bias_tie [lavref::put $unit $x $y] $tap_y
         }
 
         # tracks, from the net's trunk across the array
@@ -336,7 +317,7 @@ proc lavref::draw_lavref_bias {} {
 
         foreach column {0 1 2 3} role [lindex $pattern $row] {
             set x [expr {($column - 1.5) * $pair_pitch}]
-            set pins [lavref::lavref_bias_centred $unit $x $y]
+            set pins [lavref::put $unit $x $y]
             lassign [dict get $roles $role] pad source drain
             lassign [lavref::centre [dict get $pins $pad]] gate_x gate_y
             lavref::via via1 $gate_x $gate_y
@@ -364,7 +345,7 @@ proc lavref::draw_lavref_bias {} {
 
     set gate_line {}
     dict for {net x} $clamp_x {
-        set pins [lavref::lavref_bias_centred $clamp $x $clamp_y]
+        set pins [lavref::put $clamp $x $clamp_y]
         lassign [dict get $pins s] sx1 sy1 sx2 sy2
         lavref::paint_box metal1 $sx1 [expr {$top_tap + 0.16}] $sx2 $sy2
         lassign [lavref::centre [dict get $pins d]] drain_x drain_y
@@ -385,7 +366,7 @@ proc lavref::draw_lavref_bias {} {
     set switch_line {}
     set well {}
     foreach net {DA DB} x {-15.0 15.0} {
-        set pins [lavref::lavref_bias_centred $switch $x $switch_y]
+        set pins [lavref::put $switch $x $switch_y]
         set well [lavref::union $well [dict get $pins extent]]
         lassign [lavref::centre [dict get $pins d]] drain_x drain_y
         lavref::via via1 $drain_x $drain_y

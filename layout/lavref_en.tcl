@@ -3,28 +3,6 @@
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------------------
-
-# Place a device cell turned by orientation, with the centre of its extent
-# at x and the centre line of its diffusion at y.
-proc lavref::lavref_en_put {cell x y {orientation 0}} {
-    set pins   [dict get $lavref::pins $cell]
-    set extent [lavref::transform_box $orientation [dict get $pins extent]]
-    set stripe [lavref::transform_box $orientation [dict get $pins s]]
-    lassign $extent x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - [lindex [lavref::centre $stripe] 1]}]
-    return [lavref::place $cell [expr {$x1 + $dx}] [expr {$y1 + $dy}] $orientation]
-}
-
-# metal1 run from a stripe to the centre line of a tap
-proc lavref::lavref_en_strap {stripe y} {
-    lassign $stripe x1 y1 x2 y2
-    lavref::paint_box metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
-}
-
-# ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 
@@ -67,10 +45,10 @@ proc lavref::draw_lavref_en {} {
 
     set stages {}
     foreach x [list $x_first $x_second] {
-        set n [lavref::lavref_en_put $nfet $x $y_n]
-        set p [lavref::lavref_en_put $pfet $x $y_p v]
-        lavref::lavref_en_strap [dict get $n s] $y_vss
-        lavref::lavref_en_strap [dict get $p s] $y_vdd
+        set n [lavref::align $nfet $x $y_n]
+        set p [lavref::align $pfet $x $y_p v]
+        lavref::run [dict get $n s] $y_vss
+        lavref::run [dict get $p s] $y_vdd
 
         # gate joint
         set bottom [lindex [dict get $n gt] 3]

@@ -212,6 +212,44 @@ proc lavref::centre {rect} {
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
+proc lavref::x {rect} {
+    return [lindex [centre $rect] 0]
+}
+
+proc lavref::y {rect} {
+    return [lindex [centre $rect] 1]
+}
+
+# Place a device cell turned by orientation with the centre of its extent
+# at x. With anchor centre the extent is centred on y, with anchor bottom
+# its lower edge lies on y.
+proc lavref::put {cell x y {orientation 0} {anchor centre}} {
+    variable pins
+
+    lassign [transform_box $orientation [dict get $pins $cell extent]] x1 y1 x2 y2
+    set left [expr {$x - ($x2 - $x1) / 2.0}]
+    switch -- $anchor {
+        centre  {set bottom [expr {$y - ($y2 - $y1) / 2.0}]}
+        bottom  {set bottom $y}
+        default {error "unknown anchor $anchor"}
+    }
+    return [place $cell $left $bottom $orientation]
+}
+
+# Place a device cell turned by orientation with the centre of its extent
+# at x and the centre line of its source stripe at y.
+proc lavref::align {cell x y {orientation 0}} {
+    variable pins
+
+    set boxes  [dict get $pins $cell]
+    set extent [transform_box $orientation [dict get $boxes extent]]
+    set stripe [transform_box $orientation [dict get $boxes s]]
+    lassign $extent x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - [y $stripe]}]
+    return [place $cell [expr {$x1 + $dx}] [expr {$y1 + $dy}] $orientation]
+}
+
 # ------------------------------------------------------------------------------
 # Wires, vias, taps and labels
 # ------------------------------------------------------------------------------
@@ -282,6 +320,114 @@ proc lavref::tap {kind y x1 x2} {
         [expr {$right - 0.12}] [expr {$y + 0.085}]
     paint_box metal1 [expr {$left + 0.06}] [expr {$y - 0.16}] \
         [expr {$right - 0.06}] [expr {$y + 0.16}]
+}
+
+# ------------------------------------------------------------------------------
+# Device wiring
+# ------------------------------------------------------------------------------
+
+# metal1 run from a box along its own width to y
+proc lavref::run {rect y} {
+    lassign $rect x1 y1 x2 y2
+    paint_box metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
+}
+
+# stripe run on to a tap at y, at most 0.6 um wide
+proc lavref::strap {stripe y} {
+    lassign $stripe x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set half [expr {min(0.3, ($x2 - $x1) / 2.0)}]
+    if {$y > $y2} {
+        paint_box metal1 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y
+    } else {
+        paint_box metal1 [expr {$xc - $half}] $y [expr {$xc + $half}] $y2
+    }
+}
+
+# metal1 plate over every pin of the dummies, run on to the tap at y.
+# Returns the plate without the run.
+proc lavref::dummy {devices y} {
+    set plate {}
+    foreach device $devices {
+        foreach key {s d gt gb} {
+            if {[dict exists $device $key]} {
+                set plate [union $plate [dict get $device $key]]
+            }
+        }
+    }
+    run $plate $y
+    return $plate
+}
+
+# Join a diffusion stripe to the gate pad next to it with one metal1 box
+# over their inner corner, which closes the 0.05 um notch between them.
+# The box spans the first box in x and the second in y, and reaches 0.3 um
+# into the other in each, so the stripe goes first when the pad lies past
+# its end in y and second when the pad lies beside it in x.
+proc lavref::tie {first second} {
+    lassign $first  ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    if {$ax1 > $bx2} {
+        set x1 [expr {$bx2 - 0.3}]
+        set x2 $ax2
+    } else {
+        set x1 $ax1
+        set x2 [expr {$bx1 + 0.3}]
+    }
+    if {$by1 > $ay2} {
+        set y1 [expr {$ay2 - 0.3}]
+        set y2 $by2
+    } else {
+        set y1 $by1
+        set y2 [expr {$ay1 + 0.3}]
+    }
+    paint_box metal1 $x1 $y1 $x2 $y2
+}
+
+# metal2 track through via1 at each pin, out to the extra x positions
+proc lavref::track {y pins {extra {}}} {
+    set xs $extra
+    foreach pin $pins {
+        set x [x $pin]
+        lappend xs $x
+        via via1 $x $y
+    }
+    set xs [lsort -real $xs]
+    hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.3
+}
+
+# Series link between two end stripes of turned long devices. The bar
+# keeps 0.12 um outside the inner edge of the stripes, because the gate
+# pads stop only 0.05 um short of them.
+proc lavref::link {first second side} {
+    set x1 [expr {min([x $first], [x $second]) - 0.3}]
+    set x2 [expr {max([x $first], [x $second]) + 0.3}]
+    if {$side eq "top"} {
+        set y1 [expr {[lindex $first 1] + 0.12}]
+        paint_box metal1 $x1 $y1 $x2 [expr {$y1 + 0.3}]
+    } else {
+        set y2 [expr {[lindex $first 3] - 0.12}]
+        paint_box metal1 $x1 [expr {$y2 - 0.3}] $x2 $y2
+    }
+}
+
+# One pfet mirror unit, three turned devices in series from the VDD end at
+# side (top or bottom) to the output at the other end. xs holds the
+# columns of the first, second and third device, and the first source
+# runs on to the tap at tap_y. Returns the three placed devices.
+proc lavref::mirror_unit {cell xs y side tap_y} {
+    set other [expr {$side eq "top" ? "bottom" : "top"}]
+    set outer [expr {$side eq "top" ? 90 : 270}]
+    set inner [expr {$side eq "top" ? 270 : 90}]
+    set devices {}
+    foreach x $xs orientation [list $outer $inner $outer] {
+        lappend devices [put $cell $x $y $orientation]
+    }
+    lassign $devices first second third
+    link [dict get $first d] [dict get $second s] $other
+    link [dict get $second d] [dict get $third s] $side
+    strap [dict get $first s] $tap_y
+    return $devices
 }
 
 # Port label on metal at (x, y), in the order the ports are made

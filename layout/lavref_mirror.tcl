@@ -6,91 +6,6 @@
 # Helpers
 # ------------------------------------------------------------------------------
 
-# Place a device cell turned by orientation with the centre of its extent
-# at (x, y).
-proc lavref::lavref_mirror_put {cell x y {orientation 0}} {
-    set extent [lavref::transform_box $orientation [dict get $lavref::pins $cell extent]]
-    lassign $extent x1 y1 x2 y2
-    return [lavref::place $cell [expr {$x - ($x2 - $x1) / 2.0}] \
-        [expr {$y - ($y2 - $y1) / 2.0}] $orientation]
-}
-
-# Place a device cell turned by orientation with the centre of its extent
-# at x and the centre of its source stripe at y.
-proc lavref::lavref_mirror_align {cell x y orientation} {
-    set pins [dict get $lavref::pins $cell]
-    lassign [lavref::transform_box $orientation [dict get $pins extent]] x1 y1 x2 y2
-    set stripe [lavref::transform_box $orientation [dict get $pins s]]
-    set dy [expr {$y - [lindex [lavref::centre $stripe] 1]}]
-    return [lavref::place $cell [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y1 + $dy}] $orientation]
-}
-
-proc lavref::lavref_mirror_x {rect} {
-    return [lindex [lavref::centre $rect] 0]
-}
-
-# Metal1 plate over every pin of the dummies, run on to the tap at y.
-# Returns the plate without the run.
-proc lavref::lavref_mirror_dummy {devices y} {
-    set box {}
-    foreach device $devices {
-        foreach key {s d gt gb} {
-            if {[dict exists $device $key]} {
-                set box [lavref::union $box [dict get $device $key]]
-            }
-        }
-    }
-    lassign $box x1 y1 x2 y2
-    lavref::paint_box metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
-    return $box
-}
-
-# stripe run on to y, at most 0.6 um wide
-proc lavref::lavref_mirror_strap {stripe y} {
-    lassign $stripe x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set half [expr {min(0.3, ($x2 - $x1) / 2.0)}]
-    if {$y > $y2} {
-        lavref::paint_box metal1 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y
-    } else {
-        lavref::paint_box metal1 [expr {$xc - $half}] $y [expr {$xc + $half}] $y2
-    }
-}
-
-# Series link between two end stripes of turned long devices. The bar
-# keeps 0.12 um outside the inner edge of the stripes, because the gate
-# pads stop only 0.05 um short of them.
-proc lavref::lavref_mirror_link {first second side} {
-    set x1 [expr {min([lavref::lavref_mirror_x $first], [lavref::lavref_mirror_x $second]) - 0.3}]
-    set x2 [expr {max([lavref::lavref_mirror_x $first], [lavref::lavref_mirror_x $second]) + 0.3}]
-    if {$side eq "top"} {
-        set y1 [expr {[lindex $first 1] + 0.12}]
-        lavref::paint_box metal1 $x1 $y1 $x2 [expr {$y1 + 0.3}]
-    } else {
-        set y2 [expr {[lindex $first 3] - 0.12}]
-        lavref::paint_box metal1 $x1 [expr {$y2 - 0.3}] $x2 $y2
-    }
-}
-
-# One mirror unit, three turned devices in series from the VDD end at side
-# (top or bottom) to the output at the other end. xs holds the columns of
-# the first, second and third device, and the first source runs on to the
-# tap at tap_y. Returns the three placed devices.
-proc lavref::lavref_mirror_unit {cell xs y side tap_y} {
-    set other [expr {$side eq "top" ? "bottom" : "top"}]
-    set outer [expr {$side eq "top" ? 90 : 270}]
-    set inner [expr {$side eq "top" ? 270 : 90}]
-    set devices {}
-    foreach x $xs orientation [list $outer $inner $outer] {
-        lappend devices [lavref::lavref_mirror_put $cell $x $y $orientation]
-    }
-    lassign $devices first second third
-    lavref::lavref_mirror_link [dict get $first d] [dict get $second s] $other
-    lavref::lavref_mirror_link [dict get $second d] [dict get $third s] $side
-    lavref::lavref_mirror_strap [dict get $first s] $tap_y
-    return $devices
-}
-
 # Tap strip with local interconnect only, so metal1 crosses it freely. It
 # joins metal1 through mcon at each x of joins.
 proc lavref::lavref_mirror_tap {y x1 x2 joins} {
@@ -177,9 +92,9 @@ proc lavref::draw_lavref_mirror {} {
         foreach slot {0 5} {
             set devices {}
             foreach x [lrange $columns [expr {3 * $slot}] [expr {3 * $slot + 2}]] {
-                lappend devices [lavref::lavref_mirror_put $unit $x $y 90]
+                lappend devices [lavref::put $unit $x $y 90]
             }
-            set plate [lavref::lavref_mirror_dummy $devices $tap_y]
+            set plate [lavref::dummy $devices $tap_y]
             foreach x $x_bridges {
                 if {$x > [lindex $plate 0] && $x < [lindex $plate 2]} {
                     set y_inner [expr {$side eq "bottom" ? [lindex $plate 3] : [lindex $plate 1]}]
@@ -195,7 +110,7 @@ proc lavref::draw_lavref_mirror {} {
             if {$side eq "top"} {
                 set xs [lreverse $xs]
             }
-            set devices [lavref::lavref_mirror_unit $unit $xs $y $side $tap_y]
+            set devices [lavref::mirror_unit $unit $xs $y $side $tap_y]
             foreach device $devices {
                 set bar [lavref::union $bar [dict get $device gt]]
                 set bar [lavref::union $bar [dict get $device gb]]
@@ -247,10 +162,10 @@ proc lavref::draw_lavref_mirror {} {
     # right dummies on metal1 run 0.2 um low, to keep 0.28 um from the
     # dummy plate above.
 
-    set pull [lavref::lavref_mirror_align $pullup $x_pullup $y_gp v]
+    set pull [lavref::align $pullup $x_pullup $y_gp v]
     lassign [lavref::centre [dict get $pull s]] x_source y_source
     lavref::hwire metal1 [expr {$y_source - 0.2}] [lindex $x_bridges 1] $x_source 0.3
-    set x_drain [lavref::lavref_mirror_x [dict get $pull d]]
+    set x_drain [lavref::x [dict get $pull d]]
     lavref::via via1 $x_drain $y_gp
     lavref::hwire metal2 $y_gp $x_gp $x_drain 0.3
     lavref::vwire metal2 $x_drain $y_gp $top 0.3

@@ -3,121 +3,6 @@
 # ------------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------------
-# Helpers
-# ------------------------------------------------------------------------------
-
-# Place a device cell turned by orientation with the centre of its extent
-# at (x, y).
-proc lavref::lavref_ota_put {cell x y {orientation 0}} {
-    set extent [lavref::transform_box $orientation [dict get $lavref::pins $cell extent]]
-    lassign $extent x1 y1 x2 y2
-    return [lavref::place $cell [expr {$x - ($x2 - $x1) / 2.0}] \
-        [expr {$y - ($y2 - $y1) / 2.0}] $orientation]
-}
-
-proc lavref::lavref_ota_x {rect} {
-    return [lindex [lavref::centre $rect] 0]
-}
-
-proc lavref::lavref_ota_y {rect} {
-    return [lindex [lavref::centre $rect] 1]
-}
-
-# metal1 plate over every pin of the dummies, run on to the tap at y
-proc lavref::lavref_ota_dummy {devices y} {
-    set box {}
-    foreach device $devices {
-        foreach key {s d gt gb} {
-            if {[dict exists $device $key]} {
-                set box [lavref::union $box [dict get $device $key]]
-            }
-        }
-    }
-    lassign $box x1 y1 x2 y2
-    lavref::paint_box metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
-}
-
-# stripe run on to a tap at y, at most 0.6 um wide
-proc lavref::lavref_ota_strap {stripe y} {
-    lassign $stripe x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    set half [expr {min(0.3, ($x2 - $x1) / 2.0)}]
-    if {$y > $y2} {
-        lavref::paint_box metal1 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y
-    } else {
-        lavref::paint_box metal1 [expr {$xc - $half}] $y [expr {$xc + $half}] $y2
-    }
-}
-
-# Join a stripe to the gate pad beside it. The box covers the inner corner
-# of both, so it closes the 0.05 um notch between them.
-proc lavref::lavref_ota_tie {stripe pad} {
-    lassign $stripe sx1 sy1 sx2 sy2
-    lassign $pad    px1 py1 px2 py2
-    if {$px1 > $sx2} {
-        set x1 [expr {$sx2 - 0.3}]
-        set x2 $px2
-    } else {
-        set x1 $px1
-        set x2 [expr {$sx1 + 0.3}]
-    }
-    if {$sy1 > $py2} {
-        set y1 [expr {$py2 - 0.3}]
-        set y2 $sy2
-    } else {
-        set y1 $sy1
-        set y2 [expr {$py1 + 0.3}]
-    }
-    lavref::paint_box metal1 $x1 $y1 $x2 $y2
-}
-
-# metal2 track through via1 at each pin, out to the extra x positions
-proc lavref::lavref_ota_track {y pins {extra {}}} {
-    set xs $extra
-    foreach pin $pins {
-        set x [lavref::lavref_ota_x $pin]
-        lappend xs $x
-        lavref::via via1 $x $y
-    }
-    set xs [lsort -real $xs]
-    lavref::hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.3
-}
-
-# Series link between two end stripes of turned long devices. The bar
-# keeps 0.12 um outside the inner edge of the stripes, because the gate
-# pads stop only 0.05 um short of them.
-proc lavref::lavref_ota_link {first second side} {
-    set x1 [expr {min([lavref::lavref_ota_x $first], [lavref::lavref_ota_x $second]) - 0.3}]
-    set x2 [expr {max([lavref::lavref_ota_x $first], [lavref::lavref_ota_x $second]) + 0.3}]
-    if {$side eq "top"} {
-        set y1 [expr {[lindex $first 1] + 0.12}]
-        lavref::paint_box metal1 $x1 $y1 $x2 [expr {$y1 + 0.3}]
-    } else {
-        set y2 [expr {[lindex $first 3] - 0.12}]
-        lavref::paint_box metal1 $x1 [expr {$y2 - 0.3}] $x2 $y2
-    }
-}
-
-# One pfet mirror unit, three turned devices in series from the VDD end at
-# side (top or bottom) to the output at the other end. xs holds the
-# columns of the first, second and third device, and the first source
-# runs on to the tap at tap_y. Returns the three placed devices.
-proc lavref::lavref_ota_unit {cell xs y side tap_y} {
-    set other [expr {$side eq "top" ? "bottom" : "top"}]
-    set outer [expr {$side eq "top" ? 90 : 270}]
-    set inner [expr {$side eq "top" ? 270 : 90}]
-    set devices {}
-    foreach x $xs orientation [list $outer $inner $outer] {
-        lappend devices [lavref::lavref_ota_put $cell $x $y $orientation]
-    }
-    lassign $devices first second third
-    lavref::lavref_ota_link [dict get $first d] [dict get $second s] $other
-    lavref::lavref_ota_link [dict get $second d] [dict get $third s] $side
-    lavref::lavref_ota_strap [dict get $first s] $tap_y
-    return $devices
-}
-
-# ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 
@@ -194,12 +79,12 @@ proc lavref::draw_lavref_ota {} {
     }
     set pair {}
     foreach {name slot orientation} $row {
-        dict set pair $name [lavref::lavref_ota_put $pair_unit \
+        dict set pair $name [lavref::put $pair_unit \
             [expr {$xc + $slot * $pair_pitch}] $y_pair $orientation]
     }
     foreach name {dummy dummy_right} {
-        lavref::lavref_ota_dummy [list [dict get $pair $name]] $y_tap_mid
-        lavref::lavref_ota_dummy [list [dict get $pair $name]] $y_tap_low
+        lavref::dummy [list [dict get $pair $name]] $y_tap_mid
+        lavref::dummy [list [dict get $pair $name]] $y_tap_low
     }
 
     # gates, ZA and ZB tracks of equal span
@@ -208,20 +93,20 @@ proc lavref::draw_lavref_ota {} {
         set pads {}
         foreach name $names {
             set pad [dict get $pair $name gt]
-            lavref::vwire metal1 [lavref::lavref_ota_x $pad] [lavref::lavref_ota_y $pad] $y 0.3
+            lavref::vwire metal1 [lavref::x $pad] [lavref::y $pad] $y 0.3
             lappend pads [list [lindex $pad 0] $y [lindex $pad 2] $y]
         }
-        lavref::lavref_ota_track $y $pads $gate_edge
+        lavref::track $y $pads $gate_edge
     }
 
     # drains, OD and GP tracks of equal span
-    set drain_edge [list [lavref::lavref_ota_x [dict get $pair a1 d]] \
-        [lavref::lavref_ota_x [dict get $pair a2 d]]]
-    lavref::lavref_ota_track $y_od [list [dict get $pair a1 d] [dict get $pair a2 d]] $drain_edge
-    lavref::lavref_ota_track $y_gp [list [dict get $pair b1 d] [dict get $pair b2 d]] $drain_edge
+    set drain_edge [list [lavref::x [dict get $pair a1 d]] \
+        [lavref::x [dict get $pair a2 d]]]
+    lavref::track $y_od [list [dict get $pair a1 d] [dict get $pair a2 d]] $drain_edge
+    lavref::track $y_gp [list [dict get $pair b1 d] [dict get $pair b2 d]] $drain_edge
 
     # tail source to the tap
-    lavref::lavref_ota_strap [dict get $pair tail s] $y_tap_mid
+    lavref::strap [dict get $pair tail s] $y_tap_mid
 
     # --------------------------------------------------------------------------
     # Clamp
@@ -229,8 +114,8 @@ proc lavref::draw_lavref_ota {} {
     # Turned so that its gate faces up, away from the tap that its source
     # runs down to.
 
-    set clamp_pins [lavref::lavref_ota_put $clamp $x_clamp $y_clamp v]
-    lavref::lavref_ota_strap [dict get $clamp_pins s] $y_tap_mid
+    set clamp_pins [lavref::put $clamp $x_clamp $y_clamp v]
+    lavref::strap [dict get $clamp_pins s] $y_tap_mid
     lassign [lavref::centre [dict get $clamp_pins d]] x_drain y_drain
     lavref::via via1 $x_drain $y_drain
     lavref::vwire metal2 $x_drain $y_drain $y_tail 0.3
@@ -244,7 +129,7 @@ proc lavref::draw_lavref_ota {} {
     foreach pin $tail_pins {
         lappend tail_vias [list [lindex $pin 0] $y_tail [lindex $pin 2] $y_tail]
     }
-    lavref::lavref_ota_track $y_tail $tail_vias [list $x_drain]
+    lavref::track $y_tail $tail_vias [list $x_drain]
 
     # ENB up the right side, over the VDD strap on metal3
     lassign [lavref::centre [dict get $clamp_pins gb]] x_enb y_gate
@@ -268,13 +153,13 @@ proc lavref::draw_lavref_ota {} {
     foreach range {{0 2} {9 11}} {
         set devices {}
         foreach x [lrange $columns {*}$range] {
-            lappend devices [lavref::lavref_ota_put $load_unit $x $y_load 90]
+            lappend devices [lavref::put $load_unit $x $y_load 90]
         }
-        lavref::lavref_ota_dummy $devices $y_tap_top
-        lavref::lavref_ota_dummy $devices $y_tap_load
+        lavref::dummy $devices $y_tap_top
+        lavref::dummy $devices $y_tap_load
     }
-    set load_a [lavref::lavref_ota_unit $load_unit [lrange $columns 3 5] $y_load top $y_tap_top]
-    set load_b [lavref::lavref_ota_unit $load_unit [lreverse [lrange $columns 6 8]] $y_load top $y_tap_top]
+    set load_a [lavref::mirror_unit $load_unit [lrange $columns 3 5] $y_load top $y_tap_top]
+    set load_b [lavref::mirror_unit $load_unit [lreverse [lrange $columns 6 8]] $y_load top $y_tap_top]
 
     # OD gate bar through the middle of both units
     set bar {}
@@ -288,11 +173,11 @@ proc lavref::draw_lavref_ota {} {
     # LA output tied to its outer gate pad
     set output_a [lindex $load_a 2]
     set pads [lsort -real -index 0 [list [dict get $output_a gt] [dict get $output_a gb]]]
-    lavref::lavref_ota_tie [dict get $output_a d] [lindex $pads 0]
+    lavref::tie [lindex $pads 0] [dict get $output_a d]
 
     # OD and GP on metal3 between the load outputs and the pair tracks
     lassign [lavref::centre [dict get $output_a d]] x_od y_out
-    set x_gp [lavref::lavref_ota_x [dict get [lindex $load_b 2] d]]
+    set x_gp [lavref::x [dict get [lindex $load_b 2] d]]
     foreach x [list $x_od $x_gp] {
         lavref::stack metal3 $x $y_out
     }

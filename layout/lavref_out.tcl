@@ -6,57 +6,7 @@
 # Helpers
 # ------------------------------------------------------------------------------
 
-# placed by centre x and bottom y
-proc lavref::lavref_out_put {cell x y {orientation 0}} {
-    lassign [dict get $lavref::pins $cell extent] x1 y1 x2 y2
-    return [lavref::place $cell [expr {$x - ($x2 - $x1) / 2.0}] $y $orientation]
-}
-
-# pin box centre
-proc lavref::lavref_out_x {rect} {
-    return [lindex [lavref::centre $rect] 0]
-}
-
-proc lavref::lavref_out_y {rect} {
-    return [lindex [lavref::centre $rect] 1]
-}
-
-# Join a diffusion stripe to a gate pad that lies past one end of it. The
-# box covers the inner corner of both, so it closes the 0.05 um notch
-# between them instead of leaving a spacing error.
-proc lavref::lavref_out_tie {stripe pad} {
-    lassign $stripe sx1 sy1 sx2 sy2
-    lassign $pad    px1 py1 px2 py2
-    if {$sx1 > $px2} {
-        set x1 [expr {$px2 - 0.3}]
-        set x2 $sx2
-    } else {
-        set x1 $sx1
-        set x2 [expr {$px1 + 0.3}]
-    }
-    if {$py1 > $sy2} {
-        set y1 [expr {$sy2 - 0.3}]
-        set y2 $py2
-    } else {
-        set y1 $py1
-        set y2 [expr {$sy1 + 0.3}]
-    }
-    lavref::paint_box metal1 $x1 $y1 $x2 $y2
-}
-
-# dummy under a metal1 plate to the tap
-proc lavref::lavref_out_dummy {device y} {
-    set box [dict get $device s]
-    foreach key {d gt gb} {
-        if {[dict exists $device $key]} {
-            set box [lavref::union $box [dict get $device $key]]
-        }
-    }
-    lassign $box x1 y1 x2 y2
-    lavref::paint_box metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
-}
-
-# stripe run on to a tap
+# stripe run on to a tap at full width, from its near end
 proc lavref::lavref_out_strap {stripe y} {
     lassign $stripe x1 y1 x2 y2
     if {$y > $y2} {
@@ -64,18 +14,6 @@ proc lavref::lavref_out_strap {stripe y} {
     } else {
         lavref::paint_box metal1 $x1 $y $x2 $y1
     }
-}
-
-# metal2 track through via1 on each pin, out to the extra x positions
-proc lavref::lavref_out_track {y pins {extra {}}} {
-    set xs $extra
-    foreach pin $pins {
-        set x [lavref::lavref_out_x $pin]
-        lappend xs $x
-        lavref::via via1 $x $y
-    }
-    set xs [lsort -real $xs]
-    lavref::hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.3
 }
 
 # ------------------------------------------------------------------------------
@@ -158,11 +96,11 @@ proc lavref::draw_lavref_out {} {
     for {set i 0} {$i < 7} {incr i} {
         set x [expr {$xc + ($i - 3) * $sink_pitch}]
         set orientation [expr {$i > 3 ? 180 : "v"}]
-        set device [lavref::lavref_out_put $sink_unit $x [expr {$y_nw - 0.165}] $orientation]
+        set device [lavref::put $sink_unit $x [expr {$y_nw - 0.165}] $orientation bottom]
         dict set sinks [lindex $row $i] $device
     }
     foreach name {dummy dummy_right} {
-        lavref::lavref_out_dummy [dict get $sinks $name] $y_tap_mid
+        lavref::dummy [list [dict get $sinks $name]] $y_tap_mid
     }
     set drains {}
     set gates {}
@@ -172,14 +110,14 @@ proc lavref::draw_lavref_out {} {
         lappend drains [dict get $device d]
         lappend gates [dict get $device gt]
     }
-    lavref::lavref_out_track $y_sink_b $drains [list $x_b_left $x_b_right]
+    lavref::track $y_sink_b $drains [list $x_b_left $x_b_right]
 
     # NW diode, drain tied to its gate
     set diode [dict get $sinks nw]
     lavref::lavref_out_strap [dict get $diode s] $y_tap_mid
-    lavref::lavref_out_tie [dict get $diode d] [dict get $diode gt]
-    set x_diode [lavref::lavref_out_x [dict get $diode gt]]
-    lavref::vwire metal1 $x_diode [lavref::lavref_out_y [dict get $diode gt]] $y_io3 0.3
+    lavref::tie [dict get $diode d] [dict get $diode gt]
+    set x_diode [lavref::x [dict get $diode gt]]
+    lavref::vwire metal1 $x_diode [lavref::y [dict get $diode gt]] $y_io3 0.3
     lavref::via via1 $x_diode $y_io3
 
     # --------------------------------------------------------------------------
@@ -199,10 +137,10 @@ proc lavref::draw_lavref_out {} {
         set name [lindex $row $i]
         set cell [expr {[string match m9* $name] ? $follower_unit : $diode_unit}]
         set x [expr {$xc + ($i - 4) * $main_pitch}]
-        dict set main $name [lavref::lavref_out_put $cell $x $y_main [lindex $orientations $i]]
+        dict set main $name [lavref::put $cell $x $y_main [lindex $orientations $i] bottom]
     }
     foreach name {dummy dummy_right} {
-        lavref::lavref_out_dummy [dict get $main $name] $y_tap_mid
+        lavref::dummy [list [dict get $main $name]] $y_tap_mid
     }
 
     # node B, D9 and the string midpoints U1 and U2
@@ -214,10 +152,10 @@ proc lavref::draw_lavref_out {} {
         lappend d9 [dict get $main $name d]
         lappend io1 [dict get $main $name gt]
     }
-    lavref::lavref_out_track $y_main_b $sources [list $x_b_left $x_b_right]
-    lavref::lavref_out_track $y_main_d9 $d9 [list $x_d9]
-    lavref::lavref_out_track $y_main_u [list [dict get $main m11a s] [dict get $main m11b d]]
-    lavref::lavref_out_track $y_main_u [list [dict get $main m11c s] [dict get $main m11d d]]
+    lavref::track $y_main_b $sources [list $x_b_left $x_b_right]
+    lavref::track $y_main_d9 $d9 [list $x_d9]
+    lavref::track $y_main_u [list [dict get $main m11a s] [dict get $main m11b d]]
+    lavref::track $y_main_u [list [dict get $main m11c s] [dict get $main m11d d]]
 
     # VREF on the M11 gates, A and C drains tied to their gates
     set vref {}
@@ -225,15 +163,15 @@ proc lavref::draw_lavref_out {} {
         lappend vref [dict get $main $name gt]
     }
     foreach name {m11a m11c} {
-        lavref::lavref_out_tie [dict get $main $name d] [dict get $main $name gt]
+        lavref::tie [dict get $main $name d] [dict get $main $name gt]
     }
-    set y_vref [lavref::lavref_out_y [dict get $main m11a gt]]
-    lavref::lavref_out_track $y_vref $vref [list $x_vref]
+    set y_vref [lavref::y [dict get $main m11a gt]]
+    lavref::track $y_vref $vref [list $x_vref]
 
     # IO1 on the M9 gates, one track up
     foreach pad $io1 {
-        set x [lavref::lavref_out_x $pad]
-        lavref::vwire metal1 $x [lavref::lavref_out_y $pad] $y_io1 0.3
+        set x [lavref::x $pad]
+        lavref::vwire metal1 $x [lavref::y $pad] $y_io1 0.3
         lavref::via via1 $x $y_io1
     }
     lavref::hwire metal2 $y_io1 $x_io1 $x 0.3
@@ -259,11 +197,11 @@ proc lavref::draw_lavref_out {} {
     set orientations {0 0 h 0 h 0}
     set m10 {}
     for {set i 0} {$i < 6} {incr i} {
-        dict set m10 [lindex $column $i] [lavref::lavref_out_put $string_unit $xc \
-            [lindex $bottoms $i] [lindex $orientations $i]]
+        dict set m10 [lindex $column $i] [lavref::put $string_unit $xc \
+            [lindex $bottoms $i] [lindex $orientations $i] bottom]
     }
-    lavref::lavref_out_dummy [dict get $m10 dummy] $y_tap_top
-    lavref::lavref_out_dummy [dict get $m10 dummy_top] $y_tap_end
+    lavref::dummy [list [dict get $m10 dummy]] $y_tap_top
+    lavref::dummy [list [dict get $m10 dummy_top]] $y_tap_end
 
     # series links T1 T2 T3 and the bottom of the string
     foreach {lower lower_pin upper upper_pin} {
@@ -274,17 +212,17 @@ proc lavref::draw_lavref_out {} {
     } {
         set bottom [dict get $m10 $lower $lower_pin]
         set top    [dict get $m10 $upper $upper_pin]
-        set x [lavref::lavref_out_x $bottom]
-        lavref::via via1 $x [lavref::lavref_out_y $bottom]
-        lavref::via via1 $x [lavref::lavref_out_y $top]
-        lavref::vwire metal2 $x [lavref::lavref_out_y $bottom] [lavref::lavref_out_y $top] 0.3
+        set x [lavref::x $bottom]
+        lavref::via via1 $x [lavref::y $bottom]
+        lavref::via via1 $x [lavref::y $top]
+        lavref::vwire metal2 $x [lavref::y $bottom] [lavref::y $top] 0.3
     }
 
     # IO1 on every gate and the top drain
-    lavref::lavref_out_tie [dict get $m10 a d] [dict get $m10 a gt]
+    lavref::tie [dict get $m10 a d] [dict get $m10 a gt]
     set y_last 0
     foreach name {a b c d} {
-        set y_last [lavref::lavref_out_y [dict get $m10 $name gt]]
+        set y_last [lavref::y [dict get $m10 $name gt]]
         lavref::via via1 $xc $y_last
     }
     lavref::vwire metal2 $xc $y_io1 $y_last 0.3
@@ -297,12 +235,12 @@ proc lavref::draw_lavref_out {} {
     # switch is set so that its stripe (0.645 um off centre) lands under the
     # trunk it feeds.
 
-    set clm [lavref::lavref_out_put $nswitch [expr {$x_io1 - 0.645}]  $y_switch]
-    set clv [lavref::lavref_out_put $nswitch [expr {$x_vref - 0.99}]  $y_switch]
-    set swo [lavref::lavref_out_put $nswitch [expr {$x_vref + 0.99}]  $y_switch]
-    set nwl [lavref::lavref_out_put $nswitch [expr {$xc + 1.45}]      $y_switch h]
-    set cln [lavref::lavref_out_put $nswitch [expr {$xc + 3.43}]      $y_switch h]
-    set sw9 [lavref::lavref_out_put $pswitch [expr {$x_d9 - 0.645}]   $y_switch]
+    set clm [lavref::put $nswitch [expr {$x_io1 - 0.645}]  $y_switch 0 bottom]
+    set clv [lavref::put $nswitch [expr {$x_vref - 0.99}]  $y_switch 0 bottom]
+    set swo [lavref::put $nswitch [expr {$x_vref + 0.99}]  $y_switch 0 bottom]
+    set nwl [lavref::put $nswitch [expr {$xc + 1.45}]      $y_switch h bottom]
+    set cln [lavref::put $nswitch [expr {$xc + 3.43}]      $y_switch h bottom]
+    set sw9 [lavref::put $pswitch [expr {$x_d9 - 0.645}]   $y_switch 0 bottom]
 
     # clamp sources
     foreach device [list $clm $clv $cln] {
@@ -313,8 +251,8 @@ proc lavref::draw_lavref_out {} {
     foreach {y devices} [list $y_enb [list $clm $clv $cln $sw9] $y_eni [list $swo $nwl]] {
         foreach device $devices {
             set pad [dict get $device gb]
-            set x [lavref::lavref_out_x $pad]
-            lavref::vwire metal1 $x [lavref::lavref_out_y $pad] $y 0.3
+            set x [lavref::x $pad]
+            lavref::vwire metal1 $x [lavref::y $pad] $y 0.3
             lavref::via via1 $x $y
         }
         lavref::hwire metal2 $y $left $x 0.3
@@ -322,7 +260,7 @@ proc lavref::draw_lavref_out {} {
 
     # VREF from XCLV and XSWO
     lavref::paint_box metal1 {*}[lavref::union [dict get $clv d] [dict get $swo s]]
-    set y_stripe [lavref::lavref_out_y [dict get $clv d]]
+    set y_stripe [lavref::y [dict get $clv d]]
     lavref::stack metal3 $x_vref $y_stripe
     lavref::vwire metal3 $x_vref $y_stripe $y_vref 0.4
     lavref::via via2 $x_vref $y_vref
@@ -333,23 +271,23 @@ proc lavref::draw_lavref_out {} {
     lavref::via via2 $x_io1 $y_io1
 
     # IO2 stub
-    set x_io2 [lavref::lavref_out_x [dict get $swo d]]
+    set x_io2 [lavref::x [dict get $swo d]]
     lavref::via via1 $x_io2 $y_stripe
     lavref::vwire metal2 $x_io2 $y_stripe [expr {$y_stripe + 0.8}] 0.3
 
     # NW and IO3 from XNWL and XCLN
     lavref::paint_box metal1 {*}[lavref::union [dict get $nwl s] [dict get $cln d]]
-    set x_nw [expr {([lavref::lavref_out_x [dict get $nwl s]] + [lavref::lavref_out_x [dict get $cln d]]) / 2.0}]
+    set x_nw [expr {([lavref::x [dict get $nwl s]] + [lavref::x [dict get $cln d]]) / 2.0}]
     lavref::via via1 $x_nw $y_stripe
     lavref::vwire metal2 $x_nw $y_stripe $y_nw 0.3
-    lavref::lavref_out_track $y_nw $gates [list $x_nw]
-    set x_io3 [lavref::lavref_out_x [dict get $nwl d]]
+    lavref::track $y_nw $gates [list $x_nw]
+    set x_io3 [lavref::x [dict get $nwl d]]
     lavref::via via1 $x_io3 $y_stripe
     lavref::vwire metal2 $x_io3 $y_stripe $y_io3 0.3
     lavref::hwire metal2 $y_io3 $x_diode $x_io3 0.3
 
     # D9 from XSW9
-    set y_p [lavref::lavref_out_y [dict get $sw9 d]]
+    set y_p [lavref::y [dict get $sw9 d]]
     lavref::stack metal3 $x_d9 $y_p
     lavref::vwire metal3 $x_d9 $y_p $y_main_d9 0.4
     lavref::via via2 $x_d9 $y_main_d9

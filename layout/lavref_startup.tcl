@@ -6,24 +6,6 @@
 # Helpers
 # ------------------------------------------------------------------------------
 
-# Place a device cell turned by orientation, with the centre of its extent
-# at x and the centre line of its diffusion at y.
-proc lavref::lavref_startup_put {cell x y {orientation 0}} {
-    set pins   [dict get $lavref::pins $cell]
-    set extent [lavref::transform_box $orientation [dict get $pins extent]]
-    set stripe [lavref::transform_box $orientation [dict get $pins s]]
-    lassign $extent x1 y1 x2 y2
-    set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$y - [lindex [lavref::centre $stripe] 1]}]
-    return [lavref::place $cell [expr {$x1 + $dx}] [expr {$y1 + $dy}] $orientation]
-}
-
-# metal1 run from a box along its own width to y
-proc lavref::lavref_startup_run {box y} {
-    lassign $box x1 y1 x2 y2
-    lavref::paint_box metal1 $x1 [expr {min($y1, $y)}] $x2 [expr {max($y2, $y)}]
-}
-
 # metal1 0.3 um wide at x from a box to y
 proc lavref::lavref_startup_drop {box x y} {
     lassign $box x1 y1 x2 y2
@@ -62,23 +44,24 @@ proc lavref::lavref_startup_tie {pins tap_y} {
     set stripe_y [expr {($sy1 + $sy2) / 2.0}]
     if {abs($pad_y - $tap_y) < abs($stripe_y - $tap_y)} {
         set xc [expr {($px1 + $px2) / 2.0}]
-        lavref::lavref_startup_run [list [expr {$xc - 0.5}] $py1 [expr {$xc + 0.5}] $py2] $tap_y
+        lavref::run [list [expr {$xc - 0.5}] $py1 [expr {$xc + 0.5}] $py2] $tap_y
     } else {
-        lavref::lavref_startup_run [dict get $pins s] $tap_y
-        lavref::lavref_startup_run [dict get $pins d] $tap_y
+        lavref::run [dict get $pins s] $tap_y
+        lavref::run [dict get $pins d] $tap_y
     }
 }
 
-# metal2 track at the centre line of a row, through via1 on each stripe
-proc lavref::lavref_startup_row_track {y stripes {extra {}}} {
-    set xs $extra
-    foreach stripe $stripes {
-        set x [lindex [lavref::centre $stripe] 0]
-        lappend xs $x
-        lavref::via via1 $x $y
+# rows of long units, one at each of xs, as row name -> placed units
+proc lavref::lavref_startup_rows {cell xs rows} {
+    set result [dict create]
+    foreach {name y orientation} $rows {
+        set units {}
+        foreach x $xs {
+            lappend units [lavref::align $cell $x $y $orientation]
+        }
+        dict set result $name $units
     }
-    set xs [lsort -real $xs]
-    lavref::hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.3
+    return $result
 }
 
 # Levels of a routing channel. Each net takes one metal2 track; nets whose
@@ -221,7 +204,7 @@ proc lavref::draw_lavref_startup {} {
     foreach {name cell x} [list \
         ct2 $tail -10.89  ct1 $tail -4.69  dummy_l $pair 1.51  a1 $pair $x_za \
         b $pair $x_zb  a2 $pair $x_za2  dummy_r $pair 26.31] {
-        dict set row $name [lavref::lavref_startup_put $cell $x $y_cmp v]
+        dict set row $name [lavref::align $cell $x $y_cmp v]
     }
     foreach name {dummy_l dummy_r} {
         lavref::lavref_startup_tie [dict get $row $name] $y_vss
@@ -241,7 +224,7 @@ proc lavref::draw_lavref_startup {} {
         lappend conns [list cmp $right_net [dict get $device d]]
     }
     lavref::lavref_startup_strap [dict get $row ct2 d] [dict get $row ct1 s]
-    lavref::lavref_startup_run [dict get $row ct2 s] $t0
+    lavref::run [dict get $row ct2 s] $t0
 
     # ZA across A1 and A2, ZB and NW straight down to their ports
     foreach x [list $x_za $x_za2] name {a1 a2} {
@@ -265,24 +248,18 @@ proc lavref::draw_lavref_startup {} {
     # XLM8 snakes through q4, q3 and q2 from L0 at the left end of q4, and
     # XMD7 fills the last slot of q2 with its own gate pad.
 
-    set rows [dict create]
-    foreach {name y orientation} [list q0 $q0 0 q1 $q1 v q2 $q2 0 q3 $q3 v q4 $q4 0] {
-        set units {}
-        foreach x $long_x {
-            lappend units [lavref::lavref_startup_put $long_n $x $y $orientation]
-        }
-        dict set rows $name $units
-    }
+    set rows [lavref::lavref_startup_rows $long_n $long_x \
+        [list q0 $q0 0 q1 $q1 v q2 $q2 0 q3 $q3 v q4 $q4 0]]
 
     # XMD1 to XMD6, sources to the taps, drains on a track at the row
     foreach {name tap} [list q0 $t0 q1 $t1] {
         set drains {}
         foreach unit [dict get $rows $name] {
-            lavref::lavref_startup_run [dict get $unit s] $tap
+            lavref::run [dict get $unit s] $tap
             lappend drains [dict get $unit d]
         }
         set y [dict get [list q0 $q0 q1 $q1] $name]
-        lavref::lavref_startup_row_track $y $drains
+        lavref::track $y $drains
     }
 
     # XMD7 joins at the right end
@@ -300,7 +277,7 @@ proc lavref::draw_lavref_startup {} {
     set units [dict get $rows q2]
     lavref::lavref_startup_strap [dict get [lindex $units 0] d] [dict get [lindex $units 1] s]
     lavref::lavref_startup_strap [dict get [lindex $units 1] d] [dict get [lindex $units 2] s]
-    lavref::lavref_startup_run [dict get [lindex $units 1] d] $t1
+    lavref::run [dict get [lindex $units 1] d] $t1
 
     # L3 across T2 on metal2, L6 round the end of the q2 and q3 bar
     lavref::via via1 32.525 $q3
@@ -336,7 +313,7 @@ proc lavref::draw_lavref_startup {} {
 
     # L0 from the left end of q4 along the row to its trunk
     set l0 [dict get [lindex [dict get $rows q4] 0] s]
-    lavref::lavref_startup_row_track $q4 [list $l0] [list [dict get $trunk L0]]
+    lavref::track $q4 [list $l0] [list [dict get $trunk L0]]
     lavref::via via2 [dict get $trunk L0] $q4
 
     # --------------------------------------------------------------------------
@@ -351,7 +328,7 @@ proc lavref::draw_lavref_startup {} {
         in1 $n_lvt -31.0  in2 $n_lvt -28.8  inf $n_switch -24.8 \
         dn $n_switch -20.8  cgn $n_switch -18.6  cgp $n_switch -16.4 \
         ks $n_switch -14.2  sg $n_switch -12.0  quiet $quiet 16.16] {
-        dict set logic $name [lavref::lavref_startup_put $cell $x $y_n]
+        dict set logic $name [lavref::align $cell $x $y_n]
     }
 
     # XNQ gate and source to VSS, drain under the LIVE trunk
@@ -359,14 +336,14 @@ proc lavref::draw_lavref_startup {} {
     lassign [dict get $device s]  sx1 sy1 sx2 sy2
     lassign [dict get $device gt] px1 py1 px2 py2
     lavref::paint_box metal1 $sx1 [expr {$sy2 - 0.3}] [expr {$px1 + 0.2}] $py2
-    lavref::lavref_startup_run [dict get $device s] $t3
+    lavref::run [dict get $device s] $t3
     lappend conns [list low LIVE [dict get $device d]]
     lavref::lavref_startup_strap [dict get $logic in1 d] [dict get $logic in2 s]
     lavref::lavref_startup_strap [dict get $logic dn d]  [dict get $logic cgn s]
     lavref::lavref_startup_strap [dict get $logic cgn d] [dict get $logic cgp s]
     lavref::lavref_startup_strap [dict get $logic cgp d] [dict get $logic ks s]
-    lavref::lavref_startup_run [dict get $logic in2 d] $t3
-    lavref::lavref_startup_run [dict get $logic dn d]  $t3
+    lavref::run [dict get $logic in2 d] $t3
+    lavref::run [dict get $logic dn d]  $t3
     foreach {name key net} {
         in1 s KICKB   in2 s SN    inf s SN    inf d VDD
         dn  s KICK    cgp s CG    ks  s DIODE ks  d L0
@@ -393,7 +370,7 @@ proc lavref::draw_lavref_startup {} {
         pd1 $diode -10.2  pd2 $diode -4.2  pd3 $diode 1.8 \
         pre $p_switch 5.8  pdf $p_switch 8.0  lp $p_switch 10.2 \
         dummy_l $load 13.7  cl2 $load 18.7  cl1 $load 23.7  dummy_r $load 28.7] {
-        dict set upper $name [lavref::lavref_startup_put $cell $x $y_p v]
+        dict set upper $name [lavref::align $cell $x $y_p v]
     }
     foreach name {dummy_l dummy_r} {
         lavref::lavref_startup_tie [dict get $upper $name] $u0
@@ -404,7 +381,7 @@ proc lavref::draw_lavref_startup {} {
     foreach {name key} {
         ip2 s  dp s  pu s  pdf d  pre s  lp s  pd1 s  pd2 d  pd3 s  cl2 d
     } {
-        lavref::lavref_startup_run [dict get $upper $name $key] $u0
+        lavref::run [dict get $upper $name $key] $u0
     }
     foreach {name key net} {
         ip1 s SP     ip1 d KICKB  ipf s SP     ipf d VSS_L
@@ -449,19 +426,15 @@ proc lavref::draw_lavref_startup {} {
     # left end of p0. Links between the rows of a pair go round the end of
     # their gate bar on metal1, links across a tap on metal2.
 
-    set chain [dict create]
-    foreach {name y orientation} [list p0 $p0 0 p1 $p1 v p2 $p2 0 p3 $p3 v p4 $p4 0] {
-        set units {}
-        foreach x $long_x {
-            lappend units [lavref::lavref_startup_put $long_p $x $y $orientation]
-        }
-        dict set chain $name $units
+    set chain [lavref::lavref_startup_rows $long_p $long_x \
+        [list p0 $p0 0 p1 $p1 v p2 $p2 0 p3 $p3 v p4 $p4 0]]
+    dict for {name units} $chain {
         foreach index {0 1} {
             lavref::lavref_startup_strap [dict get [lindex $units $index] d] \
                 [dict get [lindex $units [expr {$index + 1}]] s]
         }
     }
-    lavref::lavref_startup_run [dict get [lindex [dict get $chain p4] 2] d] $u2
+    lavref::run [dict get [lindex [dict get $chain p4] 2] d] $u2
     foreach {lower higher} [list $p1 $p2 $p3 $p4] {
         lavref::via via1 -32.525 $lower
         lavref::via via1 -32.525 $higher
@@ -487,7 +460,7 @@ proc lavref::draw_lavref_startup {} {
 
     # C15 from the left end of p0 along the row to its trunk
     set c15 [dict get [lindex [dict get $chain p0] 0] s]
-    lavref::lavref_startup_row_track $p0 [list $c15] [list [dict get $trunk C15]]
+    lavref::track $p0 [list $c15] [list [dict get $trunk C15]]
     lavref::via via2 [dict get $trunk C15] $p0
 
     # --------------------------------------------------------------------------
@@ -545,7 +518,7 @@ proc lavref::draw_lavref_startup {} {
         set y [dict get $track_y $channel $net]
         if {$x eq ""} {
             set x [lindex [lavref::centre $box] 0]
-            lavref::lavref_startup_run $box $y
+            lavref::run $box $y
         } else {
             lavref::lavref_startup_drop $box $x $y
         }
@@ -618,12 +591,10 @@ proc lavref::draw_lavref_startup {} {
     # plate to the VDD rail.
 
     set mim [lavref::device cap_mim_m3_1 10 5]
-    lassign [dict get $lavref::pins $mim extent] x1 y1 x2 y2
     set x_cd  [dict get $trunk CD]
     set x_cap [expr {$x_cd - 1.0}]
     set y_cap [expr {$top - 5.7}]
-    set plate [dict get [lavref::place $mim [expr {$x_cap - ($x2 - $x1) / 2.0}] \
-        [expr {$y_cap - ($y2 - $y1) / 2.0}]] extent]
+    set plate [dict get [lavref::put $mim $x_cap $y_cap] extent]
 
     set y_riser [dict get $track_y up CD]
     lavref::via via3 $x_cd $y_riser
