@@ -291,8 +291,8 @@ later grade with the four-bit trim brings them.
 CI prints it. It is empty: every row of the specification is met at every
 corner, and no row had to be recorded as out of reach. The dc and ac
 benches tc, line, psrr, stab and zero still need raised iteration limits
-(design notes sections 3.7 and 3.8, review finding R4). The local helper
-procedures of the cell scripts (placing by centre, tying dummies, straps)
-were not merged into `layout/lavref_lib.tcl`, because each cell uses them
-a little differently and merging them means drawing and checking every cell
-again.
+(design notes sections 3.7 and 3.8, review finding R4). The procedures that
+the cell scripts shared are in `layout/lavref_lib.tcl`, which left every
+GDS unchanged. A few that draw different shapes in different cells (the
+straps and dummy ties of lavref_bias, lavref_out and lavref_startup) stay
+local to their scripts.
