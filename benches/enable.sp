@@ -32,11 +32,11 @@ run
 * input of tail.inc
 let supply = -i(vdd)
 
-* record for wake.tcl
+* record for wake.tcl and the model bench
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wake.dat v(en) v(vref)
+wrdata wake.dat v(en) v(vref) i(vdd)
 .endc
 
 .include benches/tail.inc

@@ -42,82 +42,18 @@ namespace eval model {
 # Decks
 # ------------------------------------------------------------------------------
 
-# EN driver of benches/enable.sp and pd.sp, the edge given as pwl points
-proc model::driver {edges} {
-    return [string map [list @EDGES@ $edges] {
-vdd  vdd  0 {vdd}
-vio  vio  0 {ven}
-vin  enin 0 pwl(@EDGES@)
-xdp1 enb1 enin vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn1 enb1 enin 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdut vdd 0 en vref lavref
-xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-}]
-}
-
-proc model::static_driver {} {
-    return {
-vdd  vdd  0 {vdd}
-vio  vio  0 {ven}
-xdp1 enb1 vio  vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn1 enb1 vio  0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdp2 en   enb1 vio vio sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdut vdd 0 en vref lavref
-xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
-}
-}
-
-# The transient fallback is turned off by opcheck.inc, so a failed operating
-# point stops the run, and the raised limits carry the 0 C points.
-proc model::dc_deck {title sweep record} {
+# One of the project's bench decks under a title of its own, after the
+# corner's header and the signoff netlist. The leaf schematics that the deck
+# includes through ip/lavref.spice come after that netlist, so ngspice keeps
+# the configured blocks and ignores the redefinitions.
+proc model::bench_deck {title bench} {
     variable root
+    set lines [split [slurp [file join $root benches $bench.sp]] \n]
     return [join [list \
         "lavref model $title" \
         ".include $::env(SIGNOFF_HEADER)" \
         ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [file join $root ip lavref.spice]" \
-        [static_driver] \
-        ".option itl1=1000 itl2=2000" \
-        ".include [file join $root benches nodeset.inc]" \
-        ".include [file join $root benches opcheck.inc]" \
-        ".control" \
-        $sweep \
-        ".endc" \
-        ".include [file join $root benches sweepcheck.inc]" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=7" \
-        "wrdata $record v(vref) i(vdd)" \
-        ".endc" \
-        ".end"] \n]
-}
-
-# Gear integration, because the trapezoidal rule leaves a ringing of about
-# 1 uA peak in i(vdd) that alternates from step to step, and a mean over a
-# window with one odd step then reads nanoamperes of supply current.
-proc model::tran_deck {title edges stop record} {
-    variable root
-    return [join [list \
-        "lavref model $title" \
-        ".include $::env(SIGNOFF_HEADER)" \
-        ".include $::env(SIGNOFF_NETLIST)" \
-        ".include [file join $root ip lavref.spice]" \
-        [driver $edges] \
-        ".option method=gear" \
-        ".tran 1u $stop" \
-        ".control" \
-        "save v(en) v(vref) i(vdd)" \
-        "run" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=7" \
-        "wrdata $record v(en) v(vref) i(vdd)" \
-        ".endc" \
-        ".end"] \n]
+        {*}[lrange $lines 1 end]] \n]
 }
 
 proc model::slurp {path} {
@@ -622,15 +558,13 @@ proc model::main {} {
     set ven    [required SIGNOFF_VEN]
 
     # transistor runs of the whole macro
-    simulate $folder tc [dc_deck "temperature sweep" "dc temp 0 70 5" tc.dat] tc.dat
-    simulate $folder line [dc_deck "supply sweep" "dc vdd 1.62 1.98 0.02" line.dat] line.dat
-    simulate $folder enable [tran_deck "EN rise" "0 0 20u 0 20.01u {ven}" 1560u enable.dat] \
-        enable.dat
-    simulate $folder pd [tran_deck "power-down" "0 0 20u 0 20.01u {ven} 600u {ven} 600.01u 0" \
-        1200u pd.dat] pd.dat
+    simulate $folder tc [bench_deck "temperature sweep" tc] tc.dat
+    simulate $folder line [bench_deck "supply sweep" line] line.dat
+    simulate $folder enable [bench_deck "EN rise" enable] wake.dat
+    simulate $folder pd [bench_deck "power-down" pd] pd.dat
 
     # transistors' figures
-    set enable_path [file join $folder enable.dat]
+    set enable_path [file join $folder wake.dat]
     set transistor [wake::measure $enable_path]
     set record   [wake::read_record $enable_path {time v(en) v(vref) i(vdd)}]
     set times    [dict get $record time]

@@ -24,11 +24,17 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .option method=gear
 .tran 1u 1200u
 .control
-save v(vref) i(vdd)
+save v(en) v(vref) i(vdd)
 run
 
 * idle current, the tail of the run is 500 to 600 us after EN fell
 let supply = -i(vdd)
+
+* record for the model bench
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata pd.dat v(en) v(vref) i(vdd)
 .endc
 
 .include benches/tail.inc

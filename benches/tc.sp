@@ -26,11 +26,11 @@ xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 .control
 dc temp 0 70 5
 
-* record for the datasheet's curves
+* record for the datasheet's curves and the model bench
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tc.dat v(vref)
+wrdata tc.dat v(vref) i(vdd)
 .endc
 
 .include benches/sweepcheck.inc

@@ -199,7 +199,7 @@ The benches are plain ngspice decks in `benches/`, listed in
 | startup | VDD ramps of 10 us and 10 ms with EN high             | err10u_pct, err10m_pct                     |
 | dip     | with EN high, VDD dips to 0.3 V and to 0.6 V for 50 us with 1 us edges | recover_us              |
 | escape  | a start from the high state by .ic beside an EN rise, 30 mismatch seeds | err_pct                  |
-| model   | command bench: .dc over temperature and VDD, EN rise and power-down of the macro, parameters fitted in Tcl, the Verilator model run with the same EN edge | wake_us, vref_v, idd_na of the model, wake_err_pct |
+| model   | command bench: the tc, line, enable and pd decks above on the same netlists, parameters fitted in Tcl, the Verilator model run with the same EN edge | wake_us, vref_v, idd_na of the model, wake_err_pct |
 
 The final value of VREF is the mean of the last 100 us of a run that lasts
 1.5 ms past EN, and no figure is given if VREF moved over 0.5 mV in the last
