@@ -36,33 +36,22 @@ proc lavref::macro::read_ports {cell} {
     if {![file isfile $path]} {
         error "$cell is not built: no $path"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set unit 0.01
-    set layer ""
-    set labels {}
+    set contents [lavref::read_mag $path]
     set cuts {}
-    foreach line $lines {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            set unit [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        } elseif {$layer eq "via2" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            lappend cuts [list [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]]
-        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> label_layer x1 y1 x2 y2 name]
-                  || [regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> label_layer x1 y1 x2 y2 name]} {
-            lappend labels $name $label_layer \
-                [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]
+    foreach rect [dict get $contents rects] {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer eq "via2"} {
+            lappend cuts [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         }
     }
+    set labels [dict get $contents labels]
     if {$labels eq {}} {
         error "$cell has no port labels in $path"
     }
 
     set result [dict create]
-    foreach {name label_layer x y} $labels {
+    foreach label $labels {
+        lassign $label name label_layer x y
         if {$label_layer eq "metal2"} {
             foreach cut $cuts {
                 lassign $cut cx cy

@@ -48,30 +48,47 @@ proc lavref::device {type w l {options {}}} {
     return $name
 }
 
-# metal1 shapes of a saved device cell, merged, sorted into pins
-proc lavref::pin_boxes {path l} {
+# Rectangles and labels of a saved .mag file in um, as a dict of rects
+# ({layer x1 y1 x2 y2} each) and labels ({name layer x y} each, at the
+# label's centre).
+proc lavref::read_mag {path} {
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
 
     set unit 0.01
     set layer ""
-    set boxes {}
-    set extent {}
+    set rects {}
+    set labels {}
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
             set unit [expr {0.01 * $numerator / $denominator}]
         } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            set rect [list [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
+            lappend rects [list $layer [expr {$x1 * $unit}] [expr {$y1 * $unit}] \
                 [expr {$x2 * $unit}] [expr {$y2 * $unit}]]
-            if {$layer eq "metal1"} {
-                lappend boxes $rect
-            }
-            if {$layer ne "checkpaint"} {
-                set extent [union $extent $rect]
-            }
+        } elseif {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> label_layer x1 y1 x2 y2 name]
+                  || [regexp {^flabel (\S+) \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> label_layer x1 y1 x2 y2 name]} {
+            lappend labels [list $name $label_layer \
+                [expr {($x1 + $x2) / 2.0 * $unit}] [expr {($y1 + $y2) / 2.0 * $unit}]]
+        }
+    }
+    return [dict create rects $rects labels $labels]
+}
+
+# metal1 shapes of a saved device cell, merged, sorted into pins
+proc lavref::pin_boxes {path l} {
+    set boxes {}
+    set extent {}
+    foreach rect [dict get [read_mag $path] rects] {
+        set layer [lindex $rect 0]
+        set rect [lrange $rect 1 end]
+        if {$layer eq "metal1"} {
+            lappend boxes $rect
+        }
+        if {$layer ne "checkpaint"} {
+            set extent [union $extent $rect]
         }
     }
 
