@@ -47,6 +47,14 @@ def column(record, name, path):
     return record[name]
 
 
+def curve(path, x_name, y_name, x_scale=1.0, y_scale=1e3):
+    """Two columns of a record, scaled (y to mV by default)."""
+    record = read_record(path)
+    xs = [x_scale * value for value in column(record, x_name, path)]
+    ys = [y_scale * value for value in column(record, y_name, path)]
+    return xs, ys
+
+
 def save(figure, folder, name):
     target = os.path.join(folder, name)
     figure.tight_layout()
@@ -59,10 +67,7 @@ def save(figure, folder, name):
 def plot_temperature(run, folder):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        path = os.path.join(run, "tc", corner, "tc.dat")
-        record = read_record(path)
-        temps = column(record, "temp-sweep", path)
-        vrefs = [1e3 * value for value in column(record, "v(vref)", path)]
+        temps, vrefs = curve(os.path.join(run, "tc", corner, "tc.dat"), "temp-sweep", "v(vref)")
         axes.plot(temps, vrefs, STYLE[corner], marker=".", label=corner)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("VREF (mV)")
@@ -77,9 +82,7 @@ def plot_supply(run, folder):
     for corner in CORNERS:
         for temp, line_style in (("0", "--"), ("70", "-")):
             path = os.path.join(run, "line", f"{corner}_temp_{temp}", "line.dat")
-            record = read_record(path)
-            supplies = column(record, "v-sweep", path)
-            vrefs = [1e3 * value for value in column(record, "v(vref)", path)]
+            supplies, vrefs = curve(path, "v-sweep", "v(vref)")
             axes.plot(supplies, vrefs, STYLE[corner], linestyle=line_style,
                       label=f"{corner}, {temp} C")
     axes.set_xlabel("VDD (V)")
@@ -94,15 +97,11 @@ def plot_wake(run, folder):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         path = os.path.join(run, "enable", corner, "wake.dat")
-        record = read_record(path)
-        times = [1e6 * value for value in column(record, "time", path)]
-        vrefs = [1e3 * value for value in column(record, "v(vref)", path)]
+        times, vrefs = curve(path, "time", "v(vref)", x_scale=1e6)
         axes.plot(times, vrefs, STYLE[corner], label=f"{corner}, transistors")
 
         path = os.path.join(run, "model", corner, "model_enable.dat")
-        record = read_record(path)
-        times = [1e6 * value for value in column(record, "time", path)]
-        vrefs = [1e3 * value for value in column(record, "v(vref)", path)]
+        times, vrefs = curve(path, "time", "v(vref)", x_scale=1e6)
         axes.plot(times, vrefs, STYLE[corner], linestyle=":", label=f"{corner}, model")
     axes.set_xlim(0, 500)
     axes.set_xlabel("time (us), EN rises at 20 us")
@@ -118,10 +117,8 @@ def plot_dip(run, folder):
     for corner in CORNERS:
         for name, level, line_style in (("dip1", "0.3 V", "-"), ("dip2", "0.6 V", "--")):
             path = os.path.join(run, "dip", corner, f"{name}.dat")
-            record = read_record(path)
-            times = [1e6 * value for value in column(record, "time", path)]
-            supplies = column(record, "v(vdd)", path)
-            vrefs = [1e3 * value for value in column(record, "v(vref)", path)]
+            times, vrefs = curve(path, "time", "v(vref)", x_scale=1e6)
+            times, supplies = curve(path, "time", "v(vdd)", x_scale=1e6, y_scale=1.0)
             if corner == "tt":
                 top.plot(times, supplies, "k", linestyle=line_style)
             bottom.plot(times, vrefs, STYLE[corner], linestyle=line_style,
