@@ -455,8 +455,8 @@ blocks through a copy of the top cell (``benches/probed.inc``) with
 zero-volt sources on IA and on the start-up's GP port. enable now
 instantiates only the top cell, so the same deck serves every
 configuration, the flat macro included. The port current also holds the
-drain leakage of XSG, so kick_residue reads 0.7 pA at tt where the device
-current read 0.4 fA.
+drain leakage of XSG, so kick_residue reads 0.7 pA at tt (mirror and OTA
+extracted) where the device current read 0.4 fA (core extracted).
 
 6.6 Wiring spike on the leg probe
 ---------------------------------
@@ -474,8 +474,8 @@ kick's own peak.
 
 A transient of the power-down state with the trapezoidal rule rings on
 i(vdd) by about 1.3 uA from step to step. The mean over 100 us then depends
-on where the window ends: at tt a copy of pd read -2.2 nA over 1100 to
-1200 us, where Gear integration reads 0.080 nA. pd, enable and kick now run
+on where the window ends: at tt a copy of pd (core extracted) read -2.2 nA
+over 1100 to 1200 us, where Gear integration reads 0.080 nA. pd, enable and kick now run
 with Gear integration. idd_off at 70 C and 1.98 V read 0.165 nA before and
 after, and in the model bench's copy of the EN rise at tt the wake-up moved
 from 86.80 to 86.87 us.
@@ -531,7 +531,7 @@ way, and at ff_hot the window of the last approach held only 6 samples. A
 bench that stops cannot show a fault moving the model's figures.
 
 A least-squares knee over the whole record from the start of the slew was
-tried first. The model's sharp corner then dominated the fit and missed the
+tried first (records of the enable deck with every block extracted). The model's sharp corner then dominated the fit and missed the
 overshoot that sets the wake-up, which read 60.8 against 86.9 us at tt (30%)
 and 61.4 against 80.3 us at ff_hot (24%), over the 15% of model_wake. The
 knee is now fitted by least squares over the last approach alone, whose
@@ -539,3 +539,34 @@ window runs from the error's last fall through 2% to its last fall through
 0.5%, resampled at 50 even steps. The clean circuit then reads 1.4%, 2.1%
 and 0.5% at tt, ss_cold and ff_hot, and the faulted copy prints its figures
 at every corner (the fault's entry in signoff/lavref.toml gives them).
+
+6.11 Comparator output of the first drawn start-up
+--------------------------------------------------
+
+The first layout of lavref_startup failed the dip at tt with the start-up
+extracted (the other blocks as schematics): LIVE carried 12.8 fF of wiring,
+much of it coupled to DIODE, CD and VDD, and the kick did not re-arm after
+the dip to 0.6 V. The comparator, XNQ, XLP, XPDF and the load were moved so
+that LIVE is short, which brought it to 6.2 fF and the dip at tt to 122.5 us.
+ss_cold still failed, which section 3.8 traces to CD.
+
+6.12 Planted faults in drawn blocks
+-----------------------------------
+
+Once lavref_mirror and lavref_ota were drawn, a fault that patched only a
+block's schematic could no longer reach a row: signoff matches the layout
+against the patched schematic first, and the mismatch is a crash rather than
+a catch. ota_tail_latch and io2_unit_missing now patch the schematic and
+the layout script alike and rebuild the layout (``build = "make layout"``),
+so LVS still matches and the row sees the slip.
+
+6.13 Blocks placed at their origin
+----------------------------------
+
+The first top cell placed each block with ``getcell`` at the box, which put
+the block's own origin there rather than the lower left of its outline, so
+lavref_bias (drawn about its centre) landed 67.5 um to the left of where its
+ports were computed, and a stale lavref.mag from an earlier run was read in
+under the new drawing. The top cell now places each block with
+``getcell ... child ll parent X Y`` and deletes its build folder first, as
+the block drivers do.

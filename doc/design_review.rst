@@ -57,7 +57,7 @@ that covers it in this project.
      - The kick runs through a pfet diode ratioed to the mirror, so no leg
        exceeds 2 I, and the OTA has an nfet_01v8_lvt input pair with a
        weak-inversion tail from NW.
-     - kick_peak row (at most 3) from enable at every corner, and the
+     - kick_peak row (at most 3) from the kick bench at every corner, and the
        ``make kick`` run (enable and a 100 us ramp at ss_cold, tt_low and
        ss_hot_low).
    * - DR4
@@ -79,7 +79,7 @@ that covers it in this project.
        drift with temperature.
      - The kick gate is driven fully off after release, and the residue out
        of GP is budgeted at 0.1 nA, apart from the 2 nA from VDD.
-     - kick_residue row (at most 0.1 nA) from enable at every corner, and
+     - kick_residue row (at most 0.1 nA) from the kick bench at every corner, and
        tc at ff_hot.
    * - DR6
      - moderate
@@ -113,8 +113,7 @@ that covers it in this project.
        would miss the model_wake row.
      - IO2 is I (about 18 nA), and the output phase is budgeted as a slew
        C VREF / IO2 followed by an exponential.
-     - enable at ss_cold (wake). The model is not built yet, so model_wake
-       stays in signoff/pending.
+     - enable at ss_cold (wake), and model_wake at every corner.
 
 3. Results of the runs named above
 ==================================
@@ -352,3 +351,50 @@ each. The design notes give each one's cause in full.
      - The capacitor is the kit's MIM capacitor, 10 x 5 um, top plate on
        CD.
      - tc at ss_cold runs in 17 s with every block extracted, and CI time.
+
+7. Results with every block drawn
+=================================
+
+The runs below were made with every block extracted: the rows from the
+whole run of commit bc8745a (``make test`` on a clean clone, all four
+configurations ``SIGNOFF PASS``), and the make targets outside CI from
+commit bc9f6f9, which has the same design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Id
+     - Run
+     - Result
+   * - DR1
+     - vref_tt, vref and tc rows
+     - VREF 0.506 V at tt and 0.479 to 0.535 V over the corners, tc 30.7,
+       30.1 and 39.6 ppm/C at tt, ss_cold and ff_hot.
+   * - DR2
+     - pm row, ``make zero``
+     - Phase margin 67.9, 68.5 and 67.3 deg. ZA/GP and ZB/GP within 0.8 deg
+       of each other at 5 kHz at every corner.
+   * - DR3
+     - kick_peak row, ``make kick``
+     - IA peaks at 1.25, 1.00 and 1.36 times its final value after EN rises,
+       and at 1.49 to 2.08 times after a 100 us supply ramp.
+   * - DR5
+     - kick_residue row
+     - 0.0007, 0.0005 and 0.0011 nA out of GP, now read as the current of the
+       start-up's GP port, which holds the drain leakage of XSG.
+   * - DR6
+     - stab_fallback fault
+     - stab stops with "operating point not balanced" at ss_cold (design
+       notes, section 6.10).
+   * - DR7
+     - mismatch row, ``make mc300``
+     - sigma/mean 0.0079 over 50 seeds and 0.0093 over 300 seeds.
+   * - DR8
+     - wake and model_wake rows
+     - Wake-up 86.7, 198.1 and 80.2 us, and the model within 1.4%, 2.1% and
+       0.5% of it.
+   * - R1, M1
+     - dip_recover row, ``make crossings``
+     - 119.4, 75.3 and 103.3 us at tt, ss_cold and ff_hot, and at most
+       211 us at the crossings (ss, 70 C, 1.62 V).
