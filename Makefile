@@ -6,16 +6,18 @@ CONFIG  := signoff/lavref.toml
 CORE    := signoff/lavref_core.toml
 SUPPORT := signoff/lavref_support.toml
 MACRO   := signoff/lavref_macro.toml
+TRIM    := signoff/lavref_trim.toml
 RUNS    := runs/lavref_runs.toml
+TRIM_RUNS := runs/lavref_trim_runs.toml
 SIGNOFF := signoff
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all test measure-tests model-tests layout signoff plots curves datasheet openloop zero kick crossings mc300 mc_corners escape_corners model-corners duty clean
+.PHONY: all test measure-tests model-tests layout signoff plots curves datasheet openloop zero kick crossings mc300 mc_corners escape_corners model-corners duty trim_crossings trim_mc_corners trim_tc_codes clean
 
-# enable bench at typical
-all:
+# drawn blocks, then the enable bench at typical on their extraction
+all: layout
 	$(SIGNOFF) sim $(CONFIG) enable --corner tt
 
 # measurement and model tests, the layout, then the whole sign-off
@@ -40,7 +42,7 @@ layout:
 # every configuration, each judged even when one before it fails
 signoff:
 	status=0; \
-	for config in $(CORE) $(SUPPORT) $(MACRO) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	for config in $(CORE) $(SUPPORT) $(MACRO) $(CONFIG) $(TRIM); do $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
 
 # layout picture of the drawn macro, committed
@@ -65,40 +67,40 @@ datasheet:
 # ------------------------------------------------------------------------------
 
 # core alone: loop current where ZA = ZB, with ideal branch currents
-openloop:
+openloop: layout
 	$(SIGNOFF) sim $(RUNS) openloop --corner tt
 
 # loop zero: ZA and ZB against GP with the loop opened
-zero:
+zero: layout
 	for corner in tt ss_cold ff_hot; do $(SIGNOFF) sim $(RUNS) zero --corner $$corner; done
 
 # start-up at the hard corners: EN rise and a 100 us supply ramp
-kick:
+kick: layout
 	for corner in ss_cold tt_low ss_hot_low; do \
 	  $(SIGNOFF) sim $(RUNS) enable --corner $$corner; \
 	  $(SIGNOFF) sim $(RUNS) ramp100u --corner $$corner; \
 	done
 
 # shortest benches at the crossings of the specification's ranges
-crossings:
+crossings: layout
 	for corner in ss_hot_low ff_cold_high ff_hot_low sf_tt fs_tt tt_low_hot tt_high_cold ven_low ss_cold_low_rc ff_hot_high_rc; do \
 	  for bench in enable pd stab dip escape; do $(SIGNOFF) sim $(RUNS) $$bench --corner $$corner; done; \
 	done
 
 # 300 mismatch samples at typical
-mc300:
+mc300: layout
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 300
 
 # 50 mismatch samples of the EN rise at the two extreme corners
-mc_corners:
+mc_corners: layout
 	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) mc --corner $$corner --samples 50; done
 
 # 30 mismatch samples started from the high state at the two extreme corners
-escape_corners:
+escape_corners: layout
 	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) escape --corner $$corner --samples 30; done
 
 # model bench at the three corners, one run folder for duty
-model-corners:
+model-corners: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out build/work/model -j 1
 
 # model alone under EN duty cycling, from the model parameters of the last
@@ -107,6 +109,24 @@ model-corners:
 DUTY_RUNS ?= build/signoff/lavref/spec/model
 duty:
 	tclsh model/duty.tcl $(DUTY_RUNS)
+
+# ------------------------------------------------------------------------------
+# Runs of lavref_trim outside CI
+# ------------------------------------------------------------------------------
+
+# shortest benches at the crossings of the wide range, at code 8
+trim_crossings: layout
+	for corner in ss_85_low ff_m40_high tt_m40 tt_85 ff_85; do \
+	  for bench in enable pd stab dip trim; do $(SIGNOFF) sim $(TRIM_RUNS) $$bench --corner $$corner --out build/work/trim_crossings/$$corner/$$bench; done; \
+	done
+
+# 30 mismatch samples of the trim search at the two extreme corners
+trim_mc_corners: layout
+	for corner in ss_m40 ff_85; do $(SIGNOFF) sim $(TRIM) trim --corner $$corner --samples 30 --out build/work/trim_mc/$$corner; done
+
+# temperature sweep at codes 0 and 15 at every corner
+trim_tc_codes: layout
+	for corner in tt ss_m40 ff_85 sf fs; do $(SIGNOFF) sim $(TRIM) tc --corner $$corner --at code=0,15 --out build/work/trim_tc/$$corner; done
 
 clean:
 	rm -rf build

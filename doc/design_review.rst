@@ -398,3 +398,149 @@ commit bc9f6f9, which has the same design.
      - dip_recover row, ``make crossings``
      - 119.4, 75.3 and 103.3 us at tt, ss_cold and ff_hot, and at most
        211 us at the crossings (ss, 70 C, 1.62 V).
+
+8. Review of the signed-off macro
+=================================
+
+The drawn macro, with every block extracted and the whole macro extracted
+flat, was reviewed by reading the netlists, layout scripts, benches and
+model and by simulating cases that the benches do not hold: dips to 0.45,
+0.9 and 0.3 V for 5 us, dips under mismatch at ss_cold, EN falling inside a
+dip, a slow droop, 5 pF at every corner, sf and fs, the schematic against
+the extraction, and the model against transistor runs that it was not
+fitted on. No row of the specification failed. The findings are listed
+below. F3 and F4 are built with the controller and the model of the
+trimmed grade, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - moderate
+     - A re-armed kick stays on 147 to 178 us after VDD returns from a dip,
+       because its release waits for LIVE, which the comparator tail slews
+       at under 1 nA. VREF sits 0.2 to 2.6% low meanwhile, and the dip
+       recovery at ss_cold (0.3 V, 50 us) is 65 to 80 us in 7 of 10 seeds
+       and 221 to 225 us in 3 (extracted). After EN high 50 us, low 20 us
+       and high again, the wake-up at tt is 182.5 us against 86.7 us from
+       power-down, because CD and DIODE are not back at their off levels.
+     - The re-armed kick releases on NB as the first one does, and every
+       start-up node returns to its off level within a microsecond of EN
+       falling (lavref_startup.spice, design notes section 3).
+     - dip prints kick_us, a project row runs dip with 30 mismatch samples
+       at ss_cold, and the rewake bench (EN high 50 us, low 20 us, high)
+       has a project row at every corner of both grades.
+   * - F2
+     - moderate
+     - The leaf schematics carry no wire loads. With lavref_bias extracted
+       NB has 221.6 fF and VA 98.2 fF, and the ss_cold wake-up is 198.1 us
+       against 115.7 us on the schematic.
+     - Every block that is still a schematic carries estimated wire loads,
+       taken from the extraction of the drawn macro where the nets are the
+       same. lavref_trim_in, lavref_out_trim and the top of lavref_trim
+       carry them.
+     - the rows of lavref_trim, whose new blocks are schematics, and the
+       comparison with their extraction once they are drawn.
+   * - F3
+     - moderate
+     - The datasheet does not say how far VDD can fall before VREF is
+       wrong. On a slow fall VREF leaves its 1% band at 1.408, 1.391 and
+       1.374 V (ss_cold, tt, ff_hot), and a droop to 1.2 V holds it 14% low.
+     - A dropout bench (VDD falling at 10 mV/ms with EN high) that prints
+       the VDD at which VREF leaves 1%, and its figure in the datasheet.
+     - Not built yet. It stands in signoff/pending (dropout) and comes with
+       the datasheet of both grades.
+   * - F4
+     - moderate
+     - The model's wake-up parameters are fitted on the EN record that
+       gives the transistors' wake-up, so model_wake is a fit residual. On
+       runs it was not fitted on it is off by 32 to 53% with 5 pF and by up
+       to 119% at ss, 1.98 V.
+     - Wake-up parameters that are physical (loop current, kick leg ratio
+       and release level, IO2 over the load, the loop's crossover), each
+       from a named transistor run, with predictions at 5 pF and at both
+       supply ends.
+     - Not built yet. It stands in signoff/pending (model_trim and
+       lavref_trim:spec:model_wake) and comes with the controller.
+   * - F5
+     - note
+     - sf and fs give the widest VREF (0.4715 and 0.5412 V, against 0.479
+       to 0.535 V at the corners of lavref).
+     - The trimmed grade runs sf and fs as corners.
+     - every row of lavref_trim at sf and fs.
+
+9. Review of the trimmed grade's plan
+=====================================
+
+Section 6 of the plan (the trimmed grade lavref_trim and its controller)
+and the locked lavref_trim.limits.toml went to one reviewer who had no part
+in them, with the specification, the built netlists and the kit's cards
+and Liberty, without simulation. Every fix below is in the plan or in the
+locked limits. G2 and G3 are built with the controller, and G4 with the
+drawn trim cells, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - G1
+     - serious
+     - A threshold-flavour trim still costs 0.3 to 0.5 uV/K per mV. Eight
+       steps down, code 0 tilts by 16 to 26 uV/K, and the box TC divides by
+       a lower VREF, so sf at code 0 reaches 154 to 168 ppm/C.
+     - Each trim segment is slope-neutral, the slope change from code 8 to
+       code 0 or 15 is budgeted at 5 uV/K, and TC is judged at code 8 and at
+       the trimmed code.
+     - tc at code 8 and tc_trimmed (trim.tc_ppm) at every corner, the
+       project row slope (trim.slope_delta_uvk at most 5 uV/K) at every
+       corner, and ``make trim_tc_codes``.
+   * - G2
+     - serious
+     - A flow script that prints one report's worst slack passes without
+       the slow or fast Liberty or the derate ever loaded, and recovery and
+       removal of RSTN are in no row.
+     - The flow script times the routed block with its extracted
+       parasitics once with the slow and once with the fast Liberty, each
+       with a 5% derate, over every path group, recovery and removal
+       included.
+     - Not built yet. The ctrl_flow rows stand in signoff/pending
+       (lavref_trim:spec:ctrl_*) until the controller is built.
+   * - G3
+     - serious
+     - The controller runs only with the model and only at tt. A
+       WAKE_CYCLES of 4 to 6 passes and raises READY 21 to 82 us early at
+       ss_m40, and a TRIM bit order shared by the controller and the model
+       but not by the macro passes everything.
+     - A ctrl_macro deck runs the controller with lavref_trim on
+       transistors at every corner.
+     - Not built yet. ready_margin and trim_write stand in signoff/pending
+       until the controller is built.
+   * - G4
+     - moderate
+     - lavref_trim's configuration is of kind models, which runs no DRC or
+       LVS, so a drawn lavref_out_trim with a spacing error would pass on
+       its extraction.
+     - Locked configurations of kind analog for the drawn trim cells and
+       the assembled lavref_trim, filed with the step that draws them.
+     - Not built yet. It stands in signoff/pending (layout_trim).
+   * - G5
+     - moderate
+     - Nothing bounds the largest step. A bit-2 segment 4 mV heavy gives
+       steps of 10.4 and 2.6 mV, and an fs part whose codes 3 and 4 give
+       0.4948 and 0.5052 V cannot be trimmed within 1% while every row
+       passes.
+     - Row trim_step_max, the largest step at most 10 mV at every corner,
+       with the steps read signed.
+     - trim_step and trim_step_max at every corner, trim_error_mc over 30
+       samples at tt, and ``make trim_mc_corners``.

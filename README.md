@@ -62,8 +62,6 @@ block's header derives what it relies on.
 
 The ports of the macro are listed below.
 
-The ports of the macro are listed below.
-
 | Port | Direction | Range                | Use                                                      |
 |------|-----------|----------------------|----------------------------------------------------------|
 | VDD  | supply    | 1.62 to 1.98 V       | ramps in over 10 us to 10 ms                             |
@@ -259,8 +257,8 @@ stand in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 
 | Command               | Action                                                        |
 |-----------------------|---------------------------------------------------------------|
-| `make`                | enable bench at tt, printing VREF, supply current and wake-up |
-| `make test`           | measurement and model tests, `make layout`, then `signoff run` on lavref_core, lavref_support, lavref_macro and lavref |
+| `make`                | `make layout`, then the enable bench at tt on the extracted blocks, printing VREF, supply current and wake-up |
+| `make test`           | measurement and model tests, `make layout`, then `signoff run` on lavref_core, lavref_support, lavref_macro, lavref and lavref_trim |
 | `make layout`         | every block and the macro drawn by Magic into build/layout, with the macro's LEF |
 | `make plots`          | doc/lavref.png from the drawn macro (needs $PYTHON_EXE with the klayout module) |
 | `make curves`         | the datasheet's curves from the run folders of `make test` (matplotlib in build/venv) |
@@ -274,9 +272,14 @@ stand in `signoff/pending`, the last line is `SIGNOFF OPEN`.
 | `make kick`           | enable and a 100 us supply ramp at the hard start-up corners  |
 | `make openloop`       | loop current of the core alone, with ideal branch currents    |
 | `make zero`           | ZA and ZB against GP with the loop opened                     |
+| `make trim_crossings` | lavref_trim's enable, pd, stab, dip and trim at the crossings of -40 to 85 C and 1.62 to 1.98 V |
+| `make trim_mc_corners`| 30 mismatch samples of the trim search at ss_m40 and at ff_85 |
+| `make trim_tc_codes`  | lavref_trim's temperature sweep at codes 0 and 15 at every corner |
 
-CI runs `.ci/run`, which installs what it uses, prints `signoff/pending` and
-calls `make test`. The integration views are the LEF that `make layout`
+Every target that simulates the drawn blocks runs `make layout` first,
+because signoff extracts them from the GDS files in build/layout, which are
+built and never committed. CI runs `.ci/run`, which installs what it uses,
+prints `signoff/pending` and calls `make test`. The integration views are the LEF that `make layout`
 writes (not committed) and the Verilog blackbox `views/lavref.v`.
 
 ## 6. Logic
