@@ -1,6 +1,6 @@
 lavref supply dip testbench
 * ------------------------------------------------------------------------------
-* dip.sp   VREF recovery after VDD dips with EN high
+* dip.sp   VREF recovery and kick hold after supply dips
 * ------------------------------------------------------------------------------
 .include ip/lavref.spice
 
@@ -21,21 +21,23 @@ xdn2 en   enb1 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 xdut vdd 0 en vref lavref
 xcl  vref 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47
 
+* The start-up's KICK keeps its name in the extracted block, so dip.tcl
+* reads how long the kick stays on after the return from the same record.
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
 * dip to 0.3 V
-save v(vdd) v(vref)
+save v(vdd) v(vref) v(xdut.xst.kick)
 tran 1u 1800u 0 2u
-wrdata dip1.dat v(vdd) v(vref)
+wrdata dip1.dat v(vdd) v(vref) v(xdut.xst.kick)
 
 * dip to 0.6 V
 alterparam dip=0.6
 reset
-save v(vdd) v(vref)
+save v(vdd) v(vref) v(xdut.xst.kick)
 tran 1u 1800u 0 2u
-wrdata dip2.dat v(vdd) v(vref)
+wrdata dip2.dat v(vdd) v(vref) v(xdut.xst.kick)
 .endc
 .end

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# dip.tcl   VREF recovery time after supply dips
+# dip.tcl   VREF recovery and kick hold after supply dips
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] wake.tcl]
@@ -14,14 +14,18 @@ namespace eval dip {
     variable before       100e-6
     variable after_least  1e-3
     variable band         0.01
+    variable kick_column  v(xdut.xst.kick)
+    variable kick_level   0.5
 }
 
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
 
-# recovery of one record, from VDD back above 90% of its level to the last
-# exit of VREF from the band around its value before the dip
+# Recovery of one record, from VDD back above 90% of its level to the last
+# exit of VREF from the band around its value before the dip, and the time
+# the kick stays on after that return. The kick is on while KICK is above
+# half the supply level, and it must be off at the end of the record.
 proc dip::recovery {path} {
     variable vdd_least
     variable leave_level
@@ -31,11 +35,14 @@ proc dip::recovery {path} {
     variable before
     variable after_least
     variable band
+    variable kick_column
+    variable kick_level
 
-    set record [wake::read_record $path {time v(vdd) v(vref)}]
+    set record [wake::read_record $path [list time v(vdd) v(vref) $kick_column]]
     set times  [dict get $record time]
     set vdds   [dict get $record vdd]
     set vrefs  [dict get $record vref]
+    set kicks  [dict get $record [regsub {^v\((.*)\)$} $kick_column {\1}]]
 
     # supply level and the dip's edges
     set level [lindex $vdds 0]
@@ -76,22 +83,42 @@ proc dip::recovery {path} {
 
     # recovery
     set exit [wake::last_exit $times $vrefs $back $settled [expr {$band * $settled}]]
-    return [expr {($exit - $back) * 1e6}]
+
+    # kick hold, from the return to the last fall of KICK
+    set on_level [expr {$kick_level * $level}]
+    if {[lindex $kicks end] > $on_level} {
+        error [format "KICK is still on at the end of the record (%.3f V)" [lindex $kicks end]]
+    }
+    set off $back
+    set first [expr {max(1, [lsearch -sorted -real -bisect $times $back] + 1)}]
+    for {set index $first} {$index < [llength $times]} {incr index} {
+        set previous [lindex $kicks $index-1]
+        set value    [lindex $kicks $index]
+        if {$previous > $on_level && $value <= $on_level} {
+            set off [wake::interpolate $previous [lindex $times $index-1] \
+                $value [lindex $times $index] $on_level]
+        }
+    }
+    return [list [expr {($exit - $back) * 1e6}] [expr {max(0.0, $off - $back) * 1e6}]]
 }
 
-# the worse of the records
+# the worse of the records, each figure on its own
 proc dip::measure {paths} {
     set worst ""
+    set longest ""
     foreach path $paths {
-        set recovery [recovery $path]
+        lassign [recovery $path] recovery kick
         if {$worst eq "" || $recovery > $worst} {
             set worst $recovery
+        }
+        if {$longest eq "" || $kick > $longest} {
+            set longest $kick
         }
     }
     if {$worst eq ""} {
         error "no record given"
     }
-    return [dict create recover_us $worst]
+    return [dict create recover_us $worst kick_us $longest]
 }
 
 proc dip::main {arguments} {
@@ -109,6 +136,7 @@ proc dip::main {arguments} {
 
     set figures [measure $arguments]
     puts [format "recover_us = %.3f" [dict get $figures recover_us]]
+    puts [format "kick_us = %.3f" [dict get $figures kick_us]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -97,7 +97,8 @@ proc lavref::draw_lavref_startup {} {
     set long_n   [lavref::device nfet_01v8_lvt 0.42 20  {botc 0}]
     set long_p   [lavref::device pfet_01v8     0.42 20  {botc 0}]
     set pair     [lavref::device nfet_01v8_lvt 3    5   {botc 0}]
-    set tail     [lavref::device nfet_01v8_lvt 1.5  5   {botc 0}]
+    set tail     [lavref::device nfet_01v8_lvt 1.5  10  {botc 0}]
+    set copy_nw  [lavref::device nfet_01v8_lvt 0.42 5   {botc 0}]
     set quiet    [lavref::device nfet_01v8_lvt 1.5  0.5 {botc 0}]
     set load     [lavref::device pfet_01v8     1    4   {botc 0}]
     set diode    [lavref::device pfet_01v8     1.5  5   {botc 0}]
@@ -109,10 +110,11 @@ proc lavref::draw_lavref_startup {} {
     # --------------------------------------------------------------------------
     # Floor plan
     # --------------------------------------------------------------------------
-    # From the bottom: ports, comparator row, release sense and limiter rows,
-    # logic nfets, logic pfets with the diodes and the comparator load, then
-    # the pfet chain under the VDD edge. Metal2 tracks run in the channels
-    # between rows and metal3 trunks climb across them.
+    # From the bottom: ports, comparator row with the power-down nfets at its
+    # left, release sense and limiter rows, logic nfets, logic pfets with the
+    # diodes and the comparator load, the pfet chain, then the mirror copy
+    # and the power-down pfets under the VDD edge. Metal2 tracks run in the
+    # channels between rows and metal3 trunks climb across them.
 
     set left      -33.3
     set right      33.3
@@ -159,7 +161,8 @@ proc lavref::draw_lavref_startup {} {
         KICKB -31.645  VDD  -24.155  VSS_L -22.6    KICK  -21.445 \
         C15   -19.245  CG   -17.045  L0    -13.555  DIODE -12.645 \
         GP    -11.355  SENSE -10.5   ENI    5.8     LIVE   16.555 \
-        CD     25.845  NB    30.0    VSS_R  31.8]
+        CD     25.845  NB    30.0    VSS_R  31.8   SP    -28.2 \
+        ENB    6.6     ENB_D -18.4   BLK   10.2]
 
     # long rows: three units a row
     set long_x {-22.38 0.0 22.38}
@@ -202,7 +205,7 @@ proc lavref::draw_lavref_startup {} {
     set x_za2 20.11
     set row [dict create]
     foreach {name cell x} [list \
-        ct2 $tail -10.89  ct1 $tail -4.69  dummy_l $pair 1.51  a1 $pair $x_za \
+        ct $tail -7.79  dummy_l $pair 1.51  a1 $pair $x_za \
         b $pair $x_zb  a2 $pair $x_za2  dummy_r $pair 26.31] {
         dict set row $name [lavref::align $cell $x $y_cmp v]
     }
@@ -215,7 +218,7 @@ proc lavref::draw_lavref_startup {} {
         a1  CD CT
         b   CT LIVE
         a2  CT CD
-        ct1 {} CT
+        ct  {} CT
     } {
         set device [dict get $row $name]
         if {$left_net ne ""} {
@@ -223,8 +226,7 @@ proc lavref::draw_lavref_startup {} {
         }
         lappend conns [list cmp $right_net [dict get $device d]]
     }
-    lavref::lavref_startup_strap [dict get $row ct2 d] [dict get $row ct1 s]
-    lavref::run [dict get $row ct2 s] $t0
+    lavref::run [dict get $row ct s] $t0
 
     # ZA across A1 and A2, ZB and NW straight down to their ports
     foreach x [list $x_za $x_za2] name {a1 a2} {
@@ -235,18 +237,62 @@ proc lavref::draw_lavref_startup {} {
     lavref::vwire metal2 $x_za [expr {$y_port - 0.15}] $y_za 0.3
     lavref::lavref_startup_drop [dict get $row b gt] $x_zb $y_port
     lavref::via via1 $x_zb $y_port
-    set tail_bar [lavref::lavref_startup_bar [list [dict get $row ct2 gt] [dict get $row ct1 gt]]]
+    set tail_bar [dict get $row ct gt]
     set x_nw [lindex [lavref::centre $tail_bar] 0]
     lavref::lavref_startup_drop $tail_bar $x_nw $y_port
     lavref::via via1 $x_nw $y_port
+
+    # --------------------------------------------------------------------------
+    # Power-down nfets and the NW copy
+    # --------------------------------------------------------------------------
+    # Left of the tail in the same row. XSPN, XDNE and XCGE stand under the
+    # trunks of SP, KICK and CG and reach them with a via stack, XNC and XCTN
+    # climb to the channel above. The ENB gates drop on to a metal2 run to
+    # the ENB trunk, the XNC gate on to the NW port run.
+
+    set y_enb 2.1
+    set low_row [dict create]
+    foreach {name cell x} [list \
+        spn $n_switch -28.845  nc $copy_nw -24.83  dne $n_switch -20.8 \
+        cge $n_switch -17.69   ctn $n_switch -15.0] {
+        dict set low_row $name [lavref::align $cell $x $y_cmp v]
+    }
+    foreach {name key} {spn s  nc s  dne d  cge s  ctn s} {
+        lavref::run [dict get $low_row $name $key] $t0
+    }
+    foreach {name key net} {nc d BLK  ctn d CT} {
+        lappend conns [list cmp $net [dict get $low_row $name $key]]
+    }
+    set low_stacks [dict create]
+    foreach {name key net} {spn d SP  dne s KICK  cge d CG} {
+        set stripe [dict get $low_row $name $key]
+        dict set low_stacks $net [lindex [lavref::centre $stripe] 1]
+        lavref::paint_box metal1 [expr {min([lindex $stripe 0], [dict get $trunk $net] - 0.16)}] \
+            [lindex $stripe 1] [expr {max([lindex $stripe 2], [dict get $trunk $net] + 0.16)}] \
+            [lindex $stripe 3]
+    }
+    foreach name {spn dne cge ctn} {
+        set pad [dict get $low_row $name gt]
+        set x [lindex [lavref::centre $pad] 0]
+        lavref::lavref_startup_drop $pad $x $y_enb
+        lavref::via via1 $x $y_enb
+    }
+    set x_first [lindex [lavref::centre [dict get $low_row spn gt]] 0]
+    lavref::hwire metal2 $y_enb $x_first [dict get $trunk ENB] 0.3
+    set pad [dict get $low_row nc gt]
+    set x [lindex [lavref::centre $pad] 0]
+    lavref::lavref_startup_drop $pad $x $y_port
+    lavref::via via1 $x $y_port
+    lavref::hwire metal2 $y_port $x $x_nw 0.3
 
     # --------------------------------------------------------------------------
     # Release sense and limiter
     # --------------------------------------------------------------------------
     # Rows are paired on a shared gate bar with the diffusion sides facing
     # the taps. XMD1 to XMD6 take rows q0 and q1 on NB. The limiter XLM1 to
-    # XLM8 snakes through q4, q3 and q2 from L0 at the left end of q4, and
-    # XMD7 fills the last slot of q2 with its own gate pad.
+    # XLM7 snakes through q4, q3 and q2 from L0 at the left end of q4, with
+    # its gate bars on the VDD trunk, and XMD7 fills the last slot of q2 with
+    # its own gate pad.
 
     set rows [lavref::lavref_startup_rows $long_n $long_x \
         [list q0 $q0 0 q1 $q1 v q2 $q2 0 q3 $q3 v q4 $q4 0]]
@@ -274,10 +320,12 @@ proc lavref::draw_lavref_startup {} {
                 [dict get [lindex $units [expr {$index + 1}]] s]
         }
     }
+    # The middle slot of q2 is a dummy between the VSS end of XLM7 and XMD7.
     set units [dict get $rows q2]
     lavref::lavref_startup_strap [dict get [lindex $units 0] d] [dict get [lindex $units 1] s]
     lavref::lavref_startup_strap [dict get [lindex $units 1] d] [dict get [lindex $units 2] s]
     lavref::run [dict get [lindex $units 1] d] $t1
+    lavref::lavref_startup_tie [lindex $units 1] $t1
 
     # L3 across T2 on metal2, L6 round the end of the q2 and q3 bar
     lavref::via via1 32.525 $q3
@@ -302,9 +350,8 @@ proc lavref::draw_lavref_startup {} {
     foreach unit [dict get $rows q3] {
         lappend pads [dict get $unit gt]
     }
-    lavref::lavref_startup_bar [lrange $pads 0 1]
     lavref::lavref_startup_bar [lrange $pads 2 end]
-    lavref::lavref_startup_bar [list [lindex $pads 1] [lindex $pads 2]]
+    lavref::lavref_startup_bar [list [lindex $pads 0] [lindex $pads 2]]
     set pads {}
     foreach unit [dict get $rows q4] {
         lappend pads [dict get $unit gt]
@@ -327,7 +374,9 @@ proc lavref::draw_lavref_startup {} {
     foreach {name cell x} [list \
         in1 $n_lvt -31.0  in2 $n_lvt -28.8  inf $n_switch -24.8 \
         dn $n_switch -20.8  cgn $n_switch -18.6  cgp $n_switch -16.4 \
-        ks $n_switch -14.2  sg $n_switch -12.0  quiet $quiet 16.16] {
+        ks $n_switch -14.2  sg $n_switch -12.0  cdk $n_switch -9.9 \
+        ebn $n_switch 6.0 \
+        quiet $quiet 16.16  ln $n_switch 19.0] {
         dict set logic $name [lavref::align $cell $x $y_n]
     }
 
@@ -344,10 +393,13 @@ proc lavref::draw_lavref_startup {} {
     lavref::lavref_startup_strap [dict get $logic cgp d] [dict get $logic ks s]
     lavref::run [dict get $logic in2 d] $t3
     lavref::run [dict get $logic dn d]  $t3
+    lavref::run [dict get $logic ebn s] $t3
+    lavref::run [dict get $logic ln s]  $t3
     foreach {name key net} {
         in1 s KICKB   in2 s SN    inf s SN    inf d VDD
         dn  s KICK    cgp s CG    ks  s DIODE ks  d L0
-        sg  s DIODE   sg  d GP
+        sg  s DIODE   sg  d GP    cdk s DIODE cdk d CD
+        ebn d ENB     ln  d LIVE
     } {
         lappend conns [list low $net [dict get $logic $name $key]]
     }
@@ -358,17 +410,19 @@ proc lavref::draw_lavref_startup {} {
     # Logic pfets, diodes and comparator load
     # --------------------------------------------------------------------------
     # One row with the gates down. The load is dummy XCL2 XCL1 dummy, the
-    # pair mirrored about its shared VDD stripe. LIVE runs only between XLP,
-    # XPDF and XCL2 at the right, away from DIODE and CD, because its
-    # coupling to nodes that follow VDD kept the comparator from re-arming
-    # after a supply dip.
+    # pair mirrored about its shared VDD stripe. LIVE runs only between XPDF
+    # and XCL2 at the right, away from DIODE and CD, because its coupling to
+    # nodes that follow VDD kept the comparator from re-arming after a supply
+    # dip. XPRE, XPDF and XPDB share their diffusions, and the slot of a
+    # third diode unit stays empty.
 
     set upper [dict create]
     foreach {name cell x} [list \
         ip2 $p_switch -31.0  ip1 $p_switch -28.8  ipf $p_long -24.8 \
-        dp $p_switch -20.8  pcs $p_switch -18.6  pu $p_switch -14.2 \
-        pd1 $diode -10.2  pd2 $diode -4.2  pd3 $diode 1.8 \
-        pre $p_switch 5.8  pdf $p_switch 8.0  lp $p_switch 10.2 \
+        dp $p_switch -20.8  dpe $p_switch -18.6  pcs $p_switch -16.4 \
+        pu $p_switch -14.2 \
+        pd1 $diode -10.2  pd2 $diode -4.2 \
+        pre $p_switch 5.8  pdf $p_switch 8.0  pdb $p_switch 10.2 \
         dummy_l $load 13.7  cl2 $load 18.7  cl1 $load 23.7  dummy_r $load 28.7] {
         dict set upper $name [lavref::align $cell $x $y_p v]
     }
@@ -378,21 +432,23 @@ proc lavref::draw_lavref_startup {} {
     lavref::lavref_startup_strap [dict get $upper ip2 d] [dict get $upper ip1 s]
     lavref::lavref_startup_strap [dict get $upper cl2 d] [dict get $upper cl1 s]
     lavref::lavref_startup_strap [dict get $upper pre d] [dict get $upper pdf s]
+    lavref::lavref_startup_strap [dict get $upper pdf d] [dict get $upper pdb s]
+    lavref::lavref_startup_strap [dict get $upper dp d]  [dict get $upper dpe s]
     foreach {name key} {
-        ip2 s  dp s  pu s  pdf d  pre s  lp s  pd1 s  pd2 d  pd3 s  cl2 d
+        ip2 s  dpe d  pu s  pre s  pdf d  pd1 s  pd2 d  cl2 d
     } {
         lavref::run [dict get $upper $name $key] $u0
     }
     foreach {name key net} {
         ip1 s SP     ip1 d KICKB  ipf s SP     ipf d VSS_L
-        dp  d KICK   pcs s C15    pcs d SENSE  pu  d DIODE
-        pre d SENSE  lp  d LIVE   pd1 d DIODE  pd2 s DIODE
-        pd3 d DIODE  cl2 s LIVE   cl1 d CD
+        dp  s KICK   pcs s C15    pcs d SENSE  pu  d DIODE
+        pre d SENSE  pdb d SENSE  pd1 d DIODE  pd2 s DIODE
+        cl2 s LIVE   cl1 d CD
     } {
         lappend conns [list up $net [dict get $upper $name $key]]
     }
     set p_sense [lavref::lavref_startup_bar [list [dict get $upper ip2 gt] [dict get $upper ip1 gt]]]
-    set p_diode [lavref::lavref_startup_bar [list [dict get $upper pd1 gt] [dict get $upper pd2 gt] [dict get $upper pd3 gt]]]
+    set p_diode [lavref::lavref_startup_bar [list [dict get $upper pd1 gt] [dict get $upper pd2 gt]]]
     set p_load  [lavref::lavref_startup_bar [list [dict get $upper cl2 gt] [dict get $upper cl1 gt]]]
 
     # gate joints across the middle channel
@@ -401,7 +457,6 @@ proc lavref::draw_lavref_startup {} {
         SENSE $n_sense $p_sense -29.9 \
         KICKB [dict get $logic inf gt] [dict get $upper ipf gt] -24.8 \
         KICKB [dict get $logic dn gt]  [dict get $upper dp gt]  -20.8 \
-        KICKB [dict get $logic cgn gt] [dict get $upper pcs gt] -18.6 \
         KICK  $n_kick [dict get $upper pu gt] -14.2] {
         set y1 [lindex $lower 3]
         set y2 [lindex $higher 1]
@@ -413,7 +468,12 @@ proc lavref::draw_lavref_startup {} {
     foreach {net box x} [list \
         ENI   [dict get $upper pre gt] 5.8 \
         LIVE  [dict get $upper pdf gt] 8.0 \
-        ENI   [dict get $upper lp gt] 10.2 \
+        BLK   [dict get $upper pdb gt] 10.2 \
+        ENI   [dict get $logic ebn gt] 6.3 \
+        ENB   [dict get $logic ln gt] 19.0 \
+        KICKB [dict get $logic cgn gt] -18.6 \
+        KICKB [dict get $upper pcs gt] -16.4 \
+        KICK  [dict get $logic cdk gt] -9.9 \
         DIODE $p_diode -12.645 \
         CD    $p_load  21.2] {
         lappend conns [list mid $net [list [expr {$x - 0.15}] [lindex $box 1] [expr {$x + 0.15}] [lindex $box 3]] $x]
@@ -422,31 +482,29 @@ proc lavref::draw_lavref_startup {} {
     # --------------------------------------------------------------------------
     # Kick copy chain
     # --------------------------------------------------------------------------
-    # XPC1 to XPC15 snake down from VDD at the right end of p4 to C15 at the
+    # XPC1 to XPC12 snake down from VDD at the left end of p3 to C15 at the
     # left end of p0. Links between the rows of a pair go round the end of
     # their gate bar on metal1, links across a tap on metal2.
 
     set chain [lavref::lavref_startup_rows $long_p $long_x \
-        [list p0 $p0 0 p1 $p1 v p2 $p2 0 p3 $p3 v p4 $p4 0]]
+        [list p0 $p0 0 p1 $p1 v p2 $p2 0 p3 $p3 v]]
     dict for {name units} $chain {
         foreach index {0 1} {
             lavref::lavref_startup_strap [dict get [lindex $units $index] d] \
                 [dict get [lindex $units [expr {$index + 1}]] s]
         }
     }
-    lavref::run [dict get [lindex [dict get $chain p4] 2] d] $u2
-    foreach {lower higher} [list $p1 $p2 $p3 $p4] {
-        lavref::via via1 -32.525 $lower
-        lavref::via via1 -32.525 $higher
-        lavref::vwire metal2 -32.525 $lower $higher 0.3
-    }
+    lavref::run [dict get [lindex [dict get $chain p3] 0] s] $u2
+    lavref::via via1 -32.525 $p1
+    lavref::via via1 -32.525 $p2
+    lavref::vwire metal2 -32.525 $p1 $p2 0.3
     foreach {lower higher} [list $p0 $p1 $p2 $p3] {
         lavref::hwire metal1 $lower 32.41 33.15 0.3
         lavref::hwire metal1 $higher 32.41 33.15 0.3
         lavref::vwire metal1 33.0 [expr {$lower - 0.15}] [expr {$higher + 0.15}] 0.3
     }
     set cg_points {}
-    foreach pair {{p0 p1} {p2 p3} {p4}} {
+    foreach pair {{p0 p1} {p2 p3}} {
         set pads {}
         foreach name $pair {
             foreach unit [dict get $chain $name] {
@@ -454,7 +512,6 @@ proc lavref::draw_lavref_startup {} {
             }
         }
         set box [lavref::lavref_startup_bar $pads]
-        lavref::stack metal3 [dict get $trunk CG] [lindex [lavref::centre $box] 1]
         lappend cg_points [lindex [lavref::centre $box] 1]
     }
 
@@ -464,6 +521,50 @@ proc lavref::draw_lavref_startup {} {
     lavref::via via2 [dict get $trunk C15] $p0
 
     # --------------------------------------------------------------------------
+    # Mirror copy and power-down pfets
+    # --------------------------------------------------------------------------
+    # The top row, gates up. The gate bar of XGC crosses the GP trunk and
+    # meets the GP port on metal2, the bar of XBLP, XEBP and XCDP meets the
+    # ENI port in the same way. BLK runs on metal2 over the tap below to its
+    # trunk, and CD reaches the MIM plate on metal4.
+
+    set top_row [dict create]
+    foreach {name cell x} [list \
+        gc $long_p -8.1  blp $p_switch 3.6 \
+        ebp $p_switch 5.8  cdp $p_switch 8.0] {
+        dict set top_row $name [lavref::align $cell $x $p4]
+    }
+    foreach {name key} {gc s  cdp s} {
+        lavref::run [dict get $top_row $name $key] $u2
+    }
+    lavref::lavref_startup_strap [dict get $top_row blp d] [dict get $top_row ebp s]
+    lavref::run [dict get $top_row blp d] $u2
+
+    # stripe and gate levels of the row
+    set y_stripe [lindex [lavref::centre [dict get $top_row blp s]] 1]
+    set y_gate   [lindex [lavref::centre [dict get $top_row blp gt]] 1]
+    set y_blk    $u2
+
+    # gate bars on to the GP and ENI port runs
+    lavref::via via1 [dict get $trunk GP] $y_gate
+    set eni_bar [lavref::lavref_startup_bar [list [dict get $top_row blp gt] \
+        [dict get $top_row ebp gt] [dict get $top_row cdp gt]]]
+    lavref::via via1 [dict get $trunk ENI] $y_gate
+
+    # BLK from XGC and XBLP to its trunk
+    foreach {name key} {gc d  blp s} {
+        set x [lavref::x [dict get $top_row $name $key]]
+        lavref::via via1 $x $y_stripe
+        lavref::vwire metal2 $x $y_blk $y_stripe 0.3
+    }
+    lavref::hwire metal2 $y_blk [lavref::x [dict get $top_row gc d]] [dict get $trunk BLK] 0.3
+
+    # gate bars join the port runs on metal2
+    foreach name {GP ENI} {
+        lavref::vwire metal2 [dict get $trunk $name] $y_gate $y_top_port 0.3
+    }
+
+    # --------------------------------------------------------------------------
     # Channels
     # --------------------------------------------------------------------------
 
@@ -471,7 +572,8 @@ proc lavref::draw_lavref_startup {} {
     set landings [dict create \
         KICKB {low mid up}  VDD {low}  VSS_L {up}  KICK {low mid up} \
         C15 {up}  CG {low}  L0 {low}  DIODE {low mid up}  GP {low} \
-        SENSE {mid up}  ENI {mid}  LIVE {cmp low mid up}  CD {cmp mid up}]
+        SENSE {mid up}  ENI {mid}  LIVE {cmp low mid up}  CD {cmp low mid up} \
+        SP {up}  ENB {low mid}  BLK {cmp mid}]
 
     set spans [dict create]
     foreach conn $conns {
@@ -531,10 +633,13 @@ proc lavref::draw_lavref_startup {} {
 
     # points off the channels: stacks on metal1 and vias on metal2
     set stacks [dict create \
-        VDD   [list $u0 $u1 $u2] \
+        VDD   [list $u0 $u1 $u2 [lindex [lavref::centre $q4_bar] 1] [expr {$q2 + 0.8}]] \
         VSS_L [list $t3] \
-        CG    $cg_points \
-        ENI   [list [lindex [lavref::centre $q4_bar] 1] [expr {$q2 + 0.8}]] \
+        CG    [concat $cg_points [list [dict get $low_stacks CG]]] \
+        KICK  [list [dict get $low_stacks KICK]] \
+        SP    [list [dict get $low_stacks SP]] \
+        ENB   [list $y_stripe] \
+        ENB_D [list [lavref::y [dict get $upper dpe gt]]] \
         NB    [list [expr {$q0 + 0.8}] [expr {$q2 + 0.485}]] \
         VSS_R [list $t0 $t1 $t2 $t3]]
     set vias [dict create \
@@ -545,6 +650,9 @@ proc lavref::draw_lavref_startup {} {
         ENI   [list $y_top_port] \
         SENSE [list $q1] \
         NB    [list $y_port] \
+        ENB   [list $y_enb] \
+        ENB_D [list $y_enb] \
+        BLK   [list $y_blk] \
         VSS_R [list $y_vss]]
 
     dict for {name x} $trunk {
@@ -563,9 +671,7 @@ proc lavref::draw_lavref_startup {} {
         if {[dict exists $stacks $name]} {
             foreach y [dict get $stacks $name] {
                 lappend ys $y
-                if {$name ne "CG"} {
-                    lavref::stack metal3 $x $y
-                }
+                lavref::stack metal3 $x $y
             }
         }
         if {[dict exists $vias $name]} {
@@ -595,6 +701,14 @@ proc lavref::draw_lavref_startup {} {
     set x_cap [expr {$x_cd - 1.0}]
     set y_cap [expr {$top - 5.7}]
     set plate [dict get [lavref::put $mim $x_cap $y_cap] extent]
+
+    # XCDP drain on metal4 into the plate
+    set x_cdp [lavref::x [dict get $top_row cdp d]]
+    set y_cd4 [expr {$top - 4.6}]
+    lavref::stack metal3 $x_cdp $y_stripe
+    lavref::vwire metal3 $x_cdp $y_cd4 [expr {$y_stripe + 0.2}] 0.4
+    lavref::via via3 $x_cdp $y_cd4
+    lavref::hwire metal4 $y_cd4 $x_cdp $x_cap 0.4
 
     set y_riser [dict get $track_y up CD]
     lavref::via via3 $x_cd $y_riser

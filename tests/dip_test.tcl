@@ -10,19 +10,28 @@ source $script
 # Helpers
 # ------------------------------------------------------------------------------
 
-# the printed recover_us, which must be the only output
-proc printed_recovery {stdout} {
+# the printed recover_us and kick_us, which must be the only output
+proc printed_figures {stdout} {
     set lines [split [string trim $stdout] \n]
-    if {[llength $lines] != 1 || ![regexp {^recover_us = (\S+)$} [lindex $lines 0] -> value]
-            || ![string is double -strict $value]} {
-        error "script prints '[string trim $stdout]' instead of one recover_us"
+    if {[llength $lines] != 2
+            || ![regexp {^recover_us = (\S+)$} [lindex $lines 0] -> recovery]
+            || ![regexp {^kick_us = (\S+)$} [lindex $lines 1] -> kick]
+            || ![string is double -strict $recovery] || ![string is double -strict $kick]} {
+        error "script prints '[string trim $stdout]' instead of recover_us and kick_us"
     }
-    return $value
+    return [list $recovery $kick]
 }
 
-# measure through the procs and through the script, which must agree
+proc printed_recovery {stdout} {
+    return [lindex [printed_figures $stdout] 0]
+}
+
+# measure through the procs and through the script, which must agree;
+# gives {recover_us kick_us}
 proc measure_both {paths} {
-    set recovery [dict get [dip::measure $paths] recover_us]
+    set figures [dip::measure $paths]
+    set recovery [dict get $figures recover_us]
+    set kick     [dict get $figures kick_us]
 
     lassign [run_script $paths] status stdout stderr
     if {$status != 0} {
@@ -31,8 +40,10 @@ proc measure_both {paths} {
     if {[string trim $stderr] ne ""} {
         error "script writes to stderr: [string trim $stderr]"
     }
-    near "printed recover_us" [printed_recovery $stdout] $recovery 1e-3
-    return $recovery
+    lassign [printed_figures $stdout] printed_recovery printed_kick
+    near "printed recover_us" $printed_recovery $recovery 1e-3
+    near "printed kick_us" $printed_kick $kick 1e-3
+    return [list $recovery $kick]
 }
 
 # both routes must fail with a reason matching pattern and print no figure
@@ -51,22 +62,43 @@ set slow_us [expr {752.0 + 50.0 * log(50.0) - 751.88}]
 set fast_us [expr {752.0 + 20.0 * log(50.0) - 751.85}]
 set ring_us [expr {772.0 + 60.0 * log(12.0) - 751.88}]
 
+# KICK rises with the return edge at 751.5 us and falls through half the
+# supply 0.1 us into its 0.2 us edge: at 782.1 us in the slow record and at
+# 757.1 us in the fast one. In the ring record it is off again at 751.7 us,
+# before VDD is back, and in the twice record it falls at 760.1 us, rises
+# again at 770 us and falls for good at 790.1 us.
+set slow_kick  [expr {782.1 - 751.88}]
+set fast_kick  [expr {757.1 - 751.85}]
+set twice_kick [expr {790.1 - 751.88}]
+
 # ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
 
 case slow {
-    near recover_us [measure_both [list [case_file dip_slow.dat]]] $::slow_us 0.2
+    lassign [measure_both [list [case_file dip_slow.dat]]] recovery kick
+    near recover_us $recovery $::slow_us 0.2
+    near kick_us $kick $::slow_kick 0.02
 }
 
 case fast {
-    near recover_us [measure_both [list [case_file dip_fast.dat]]] $::fast_us 0.2
+    lassign [measure_both [list [case_file dip_fast.dat]]] recovery kick
+    near recover_us $recovery $::fast_us 0.2
+    near kick_us $kick $::fast_kick 0.02
+}
+
+case kick_twice {
+    lassign [measure_both [list [case_file dip_twice.dat]]] recovery kick
+    near recover_us $recovery $::slow_us 0.2
+    near kick_us $kick $::twice_kick 0.02
 }
 
 # VREF enters the band about 12 us after VDD returns, overshoots to 0.56 V
 # and leaves the band for the last time on its upper edge.
 case overshoot {
-    near recover_us [measure_both [list [case_file dip_ring.dat]]] $::ring_us 0.2
+    lassign [measure_both [list [case_file dip_ring.dat]]] recovery kick
+    near recover_us $recovery $::ring_us 0.2
+    near "kick_us of a kick over before the return" $kick 0.0 1e-9
 
     set record [wake::read_record [case_file dip_ring.dat] {time v(vdd) v(vref)}]
     set entry  [wake::crossing [dict get $record time] [dict get $record vref] 0.495 751e-6]
@@ -76,11 +108,25 @@ case overshoot {
 }
 
 case worst_first {
-    near recover_us [measure_both [list [case_file dip_slow.dat] [case_file dip_fast.dat]]] $::slow_us 0.2
+    lassign [measure_both [list [case_file dip_slow.dat] [case_file dip_fast.dat]]] recovery kick
+    near recover_us $recovery $::slow_us 0.2
+    near kick_us $kick $::slow_kick 0.02
 }
 
 case worst_second {
-    near recover_us [measure_both [list [case_file dip_fast.dat] [case_file dip_slow.dat]]] $::slow_us 0.2
+    lassign [measure_both [list [case_file dip_fast.dat] [case_file dip_slow.dat]]] recovery kick
+    near recover_us $recovery $::slow_us 0.2
+    near kick_us $kick $::slow_kick 0.02
+}
+
+# the longest kick and the slowest recovery come from different records
+case worst_apart {
+    lassign [measure_both [list [case_file dip_ring.dat] [case_file dip_fast.dat]]] recovery kick
+    near recover_us $recovery $::ring_us 0.2
+    near kick_us $kick $::fast_kick 0.02
+    lassign [measure_both [list [case_file dip_fast.dat] [case_file dip_ring.dat]]] recovery kick
+    near recover_us $recovery $::ring_us 0.2
+    near kick_us $kick $::fast_kick 0.02
 }
 
 case settled_value {
@@ -101,6 +147,8 @@ case flat      { reject [list [case_file dip_flat.dat]]    "*never dips*" }
 case stuck     { reject [list [case_file dip_stuck.dat]]   "*never returns*" }
 case short     { reject [list [case_file dip_short.dat]]   "*record ends*" }
 case header    { reject [list [case_file dip_header.dat]]  "*lacks the column v(vref)*" }
+case no_kick   { reject [list [case_file dip_nokick.dat]]  "*lacks the column v(xdut.xst.kick)*" }
+case kick_on   { reject [list [case_file dip_fast.dat] [case_file dip_kickon.dat]] "*KICK is still on at the end*" }
 case garbled   { reject [list [case_file dip_garbled.dat]] "*garbled line 201*" }
 case missing   { reject [list [case_file dip_slow.dat] [case_file dip_absent.dat]] "*no such file*" }
 

@@ -9,7 +9,7 @@ set level   1.8
 set settle  0.5
 set bottom  0.25
 set fall    700e-6
-set names   {time v(vdd) v(vref)}
+set names   {time v(vdd) v(vref) v(xdut.xst.kick)}
 
 # ------------------------------------------------------------------------------
 # Waveforms
@@ -68,6 +68,47 @@ proc early_drift {time} {
     return $value
 }
 
+# KICK at the supply level between on and off, with 0.2 us edges
+proc kick {time on off} {
+    set edge 0.2e-6
+    if {$time <= $on || $time >= $off + $edge} {
+        return 0.0
+    }
+    if {$time < $on + $edge} {
+        return [expr {$::level * ($time - $on) / $edge}]
+    }
+    if {$time <= $off} {
+        return $::level
+    }
+    return [expr {$::level * (1.0 - ($time - $off) / $edge)}]
+}
+
+# a kick that stops, starts again and stops for good
+proc pulses {time} {
+    return [expr {max([kick $time 751.5e-6 760e-6], [kick $time 770e-6 790e-6])}]
+}
+
+# Each row holds the supply, VREF and KICK, as dip.sp writes them.
+proc write_dip {name times supply vref kick {columns ""}} {
+    if {$columns eq ""} {
+        set columns $::names
+    }
+    set channel [open [file join $::folder $name] w]
+    set header " "
+    foreach column $columns {
+        append header [format %-15s $column]
+    }
+    puts $channel $header
+    foreach time $times {
+        set row [field $time]
+        foreach wave [list $supply $vref $kick] {
+            append row [field [apply $wave $time]]
+        }
+        puts $channel $row
+    }
+    close $channel
+}
+
 set vdd_low   {{time} {supply $time 0.3}}
 set vdd_mid   {{time} {supply $time 0.6}}
 set vdd_flat  {{time} {return $::level}}
@@ -77,28 +118,41 @@ set vref_fast {{time} {recovery $time 20e-6}}
 set vref_late {{time} {recovery $time 400e-6}}
 set vref_ring {{time} {overshoot $time}}
 set vref_drift {{time} {early_drift $time}}
+set kick_none  {{time} {return 0.0}}
+set kick_long  {{time} {kick $time 751.5e-6 782e-6}}
+set kick_short {{time} {kick $time 751.5e-6 757e-6}}
+set kick_early {{time} {kick $time 751.2e-6 751.6e-6}}
+set kick_stuck {{time} {kick $time 751.5e-6 2e-3}}
+set kick_twice {{time} {pulses $time}}
 
 set marks [list $fall [expr {$fall + 1e-6}] [expr {$fall + 51e-6}] [expr {$fall + 52e-6}]]
+foreach edge {751.2e-6 751.4e-6 751.5e-6 751.6e-6 751.7e-6 757e-6 757.2e-6 760e-6 760.2e-6 \
+        770e-6 770.2e-6 782e-6 782.2e-6 790e-6 790.2e-6} {
+    lappend marks $edge
+}
 set times [grid $marks 1.8e-3 4e-6]
 
 # ------------------------------------------------------------------------------
 # Records that measure
 # ------------------------------------------------------------------------------
 
-write_record dip_slow.dat  $times $vdd_low $vref_slow $names
-write_record dip_fast.dat  $times $vdd_mid $vref_fast $names
-write_record dip_ring.dat  [grid [concat $marks [expr {$fall + 72e-6}]] 1.8e-3 4e-6] $vdd_low $vref_ring $names
+write_dip dip_slow.dat  $times $vdd_low $vref_slow $kick_long
+write_dip dip_fast.dat  $times $vdd_mid $vref_fast $kick_short
+write_dip dip_ring.dat  [grid [concat $marks [expr {$fall + 72e-6}]] 1.8e-3 4e-6] $vdd_low $vref_ring $kick_early
+write_dip dip_twice.dat $times $vdd_low $vref_slow $kick_twice
 
 # ------------------------------------------------------------------------------
 # Records that must fail
 # ------------------------------------------------------------------------------
 
-write_record dip_late.dat   $times $vdd_low   $vref_late  $names
-write_record dip_drift.dat  [grid [concat $marks [expr {$fall - 200e-6}]] 1.8e-3 4e-6] $vdd_low $vref_drift $names
-write_record dip_flat.dat   $times $vdd_flat  $vref_slow  $names
-write_record dip_stuck.dat  $times $vdd_stuck $vref_slow  $names
-write_record dip_short.dat  [grid $marks 1.5e-3 4e-6] $vdd_low $vref_slow $names
-write_record dip_header.dat $times $vdd_low   $vref_slow  {time v(vdd) v(out)}
+write_dip dip_late.dat    $times $vdd_low   $vref_late  $kick_none
+write_dip dip_drift.dat   [grid [concat $marks [expr {$fall - 200e-6}]] 1.8e-3 4e-6] $vdd_low $vref_drift $kick_none
+write_dip dip_flat.dat    $times $vdd_flat  $vref_slow  $kick_none
+write_dip dip_stuck.dat   $times $vdd_stuck $vref_slow  $kick_none
+write_dip dip_short.dat   [grid $marks 1.5e-3 4e-6] $vdd_low $vref_slow $kick_long
+write_dip dip_header.dat  $times $vdd_low   $vref_slow  $kick_long {time v(vdd) v(out) v(xdut.xst.kick)}
+write_dip dip_nokick.dat  $times $vdd_low   $vref_slow  $kick_long {time v(vdd) v(vref) v(kick)}
+write_dip dip_kickon.dat  $times $vdd_low   $vref_slow  $kick_stuck
 
 # one value replaced by a non-number
 write_lines dip_garbled.dat [garbled [read_lines dip_slow.dat] 200 "2.5o0e-01 "]
