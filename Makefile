@@ -27,6 +27,8 @@ measure-tests:
 	tclsh tests/wake_test.tcl
 	tclsh tests/dip_test.tcl
 	tclsh tests/measure_test.tcl
+	tclsh tests/trim_test.tcl
+	tclsh tests/tstep_test.tcl
 
 # model and fit tests, Verilator build in build/model_test
 model-tests:

@@ -8,10 +8,11 @@ namespace eval trim {
     variable codes  16
     variable slope_codes {0 8 15}
 
-    # temperature sweep
+    # temperature sweeps, the box figure at the best code and the slopes
     variable sweep_first -40
     variable sweep_last  85
     variable sweep_step  5
+    variable slope_step  25
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -202,29 +203,32 @@ proc trim::box_ppm {temps values} {
     return [expr {([largest $values] - [least $values]) / ($mean * $span) * 1e6}]
 }
 
-# every figure from the log and the sweeps in folder
+# a sweep record that must span the whole temperature range
+proc trim::read_span {path} {
+    variable sweep_first
+    variable sweep_last
+
+    lassign [read_sweep $path] temps vrefs
+    if {![llength $temps] || [least $temps] > $sweep_first || [largest $temps] < $sweep_last} {
+        error "the sweep in [file tail $path] does not span $sweep_first to $sweep_last C"
+    }
+    return [list $temps $vrefs]
+}
+
+# Every figure from the log and the sweeps in folder. The box figure comes
+# from sweep_K.dat at the best code, the slopes from slope_K.dat.
 proc trim::measure {folder} {
     variable target
     variable slope_codes
-    variable sweep_first
-    variable sweep_last
 
     set values [read_codes [file join $folder trim.log]]
     set best   [best_code $values $target]
     set steps  [steps $values]
 
-    set sweeps [dict create]
-    foreach code [lsort -unique -integer [list $best {*}$slope_codes]] {
-        lassign [read_sweep [file join $folder sweep_$code.dat]] temps vrefs
-        if {[least $temps] > $sweep_first || [largest $temps] < $sweep_last} {
-            error "the sweep at code $code does not span $sweep_first to $sweep_last C"
-        }
-        dict set sweeps $code [list $temps $vrefs]
-    }
-
+    set box [read_span [file join $folder sweep_$best.dat]]
     set slopes [dict create]
     foreach code $slope_codes {
-        dict set slopes $code [slope {*}[dict get $sweeps $code]]
+        dict set slopes $code [slope {*}[read_span [file join $folder slope_$code.dat]]]
     }
     set centre [dict get $slopes 8]
     set slope_delta [largest [list \
@@ -237,7 +241,7 @@ proc trim::measure {folder} {
         error_pct       [expr {abs([lindex $values $best] - $target) / $target * 100}] \
         min_step_mv     [expr {[least $steps] * 1e3}] \
         max_step_mv     [expr {[largest $steps] * 1e3}] \
-        tc_ppm          [box_ppm {*}[dict get $sweeps $best]] \
+        tc_ppm          [box_ppm {*}$box] \
         slope_delta_uvk [expr {$slope_delta * 1e6}] \
         slope_uvk       [dict map {code value} $slopes {expr {$value * 1e6}}]]
 }
@@ -248,6 +252,8 @@ proc trim::measure {folder} {
 
 # One ngspice run holds one mismatch sample: the 16 operating points, the
 # pick of the best code and the sweeps, each code set by alterparam and reset.
+# The slope sweeps take 25 C steps, because a least-squares slope needs few
+# points and each point costs a gmin step.
 proc trim::deck {} {
     variable root
     variable codes
@@ -256,6 +262,7 @@ proc trim::deck {} {
     variable sweep_first
     variable sweep_last
     variable sweep_step
+    variable slope_step
     global env
 
     set code_list {}
@@ -269,7 +276,8 @@ proc trim::deck {} {
         @CODES@   $code_list \
         @TARGET@  $target \
         @SLOPES@  $slope_codes \
-        @SWEEP@   "$sweep_first $sweep_last $sweep_step"] {lavref_trim trim testbench
+        @SWEEP@   "$sweep_first $sweep_last $sweep_step" \
+        @SLOPE@   "$sweep_first $sweep_last $slope_step"] {lavref_trim trim testbench
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/lavref_trim.spice
@@ -325,19 +333,15 @@ foreach code @CODES@
 end
 echo "trim_best $best_code"
 
-* sweeps at the slope codes, then at the best code unless it is one of them
+* slope sweeps at codes 0, 8 and 15
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-set sweep_best = 1
 foreach code @SLOPES@
-  if $code = $best_code
-    set sweep_best = 0
-  end
   alterparam code = $code
   reset
   optran 0 1 1 0 10u 0
-  dc temp @SWEEP@
+  dc temp @SLOPE@
   let balance = abs(v(xdut.za) - v(xdut.zb))
   if vecmax(balance) > 2m
     echo "Error: a sweep point at code $code is not balanced"
@@ -351,29 +355,29 @@ foreach code @SLOPES@
     echo "Error: a sweep point at code $code is in the high-current state"
     quit 1
   end
-  wrdata sweep_{$code}.dat v(vref)
+  wrdata slope_{$code}.dat v(vref)
 end
-if $sweep_best = 1
-  set code = $best_code
-  alterparam code = $code
-  reset
-  optran 0 1 1 0 10u 0
-  dc temp @SWEEP@
-  let balance = abs(v(xdut.za) - v(xdut.zb))
-  if vecmax(balance) > 2m
-    echo "Error: a sweep point at code $code is not balanced"
-    quit 1
-  end
-  if vecmin(abs(i(vdd))) < 20n
-    echo "Error: a sweep point at code $code is in the zero-current state"
-    quit 1
-  end
-  if vecmax(abs(i(vdd))) > 1u
-    echo "Error: a sweep point at code $code is in the high-current state"
-    quit 1
-  end
-  wrdata sweep_{$code}.dat v(vref)
+
+* box sweep at the best code
+set code = $best_code
+alterparam code = $code
+reset
+optran 0 1 1 0 10u 0
+dc temp @SWEEP@
+let balance = abs(v(xdut.za) - v(xdut.zb))
+if vecmax(balance) > 2m
+  echo "Error: a sweep point at code $code is not balanced"
+  quit 1
 end
+if vecmin(abs(i(vdd))) < 20n
+  echo "Error: a sweep point at code $code is in the zero-current state"
+  quit 1
+end
+if vecmax(abs(i(vdd))) > 1u
+  echo "Error: a sweep point at code $code is in the high-current state"
+  quit 1
+end
+wrdata sweep_{$code}.dat v(vref)
 quit 0
 .endc
 .end}]
@@ -385,7 +389,7 @@ proc trim::simulate {folder} {
     set deck [file join $folder trim.sp]
     set log  [file join $folder trim.log]
     set notes [file join $folder trim.err]
-    foreach path [glob -nocomplain -directory $folder sweep_*.dat] {
+    foreach path [glob -nocomplain -directory $folder sweep_*.dat slope_*.dat] {
         file delete $path
     }
     set channel [open $deck w]

@@ -329,6 +329,206 @@ stepping and gave 44.46 dB, the value before XCC. psrr.sp now sets those
 limits too, so with every block drawn all five dc and ac decks need them
 (section 3.7), and psrr gives 44.46 dB at ss_cold in its own run.
 
+3.9 Kick held by the comparator after a dip
+-------------------------------------------
+
+After a dip the re-armed kick stayed on until LIVE rose, 160.0 us after VDD
+was back at ss_cold and 84.9 and 55.6 us at tt and ff_hot (kick_us of the
+dip bench, first drawing, every block extracted). The MIM capacitor XCC lifts
+the load gate CD with the returning supply to about 0.3 V over its level
+(1.147 V against 0.843 V at ss_cold, scratch copy of the dip deck,
+extracted), so XCL2 is off and LIVE rises only as fast as the pair current
+pulls CD down. XPDF held SENSE at VDD for all that time while GP was held
+at the diode, and VREF sat 0.8% under its value at ss_cold, so whether the
+recovery ended under the kick or after it depended on mismatch. The fix is
+the one-shot of section 3.16, in which CD sits on DIODE during every kick.
+
+3.10 Arming from NB after a dip
+-------------------------------
+
+A first repair armed the kick only while NB was under the release level,
+with the limiter powered while LIVE was low and the chain copy against XMD
+deciding both the start and the end. NB keeps most of its charge through a
+dip: at ss_cold it was at 0.475 V when VDD returned, 0.22 I by the dc
+characteristic of M6. With the chain copy, whose static crossing with XMD
+lies near I/60, the kick came 500 us after the return. With a stronger copy,
+one device of W 0.42, L 20 with its crossing near 0.2 I, it came 17 to 24 us
+after the return at ss_cold, but after the dip to 0.6 V at ff_hot the
+comparator read the loop as running while it carried 2 to 9% of I, LIVE
+rose, and the kick came at 1387 us, a recovery of 730 us (start-up schematic
+with the first drawing's wiring, other blocks extracted). That copy also
+released the first kick at 0.30 to 0.35 I, and with it as the only release
+reference the wake-up at ss_cold took 310 us. The twelve-unit chain was kept
+for the release, and the start now follows LIVE and the mirror (sections
+3.12 and 3.14).
+
+3.11 Chain charge pushed into SENSE
+-----------------------------------
+
+With the chain powered as an arming reference, its gate moved from VSS to
+DIODE whenever the reference came on. The inversion charge of the chain,
+about 1 pC, went into SENSE, which rose to 2.3 V, so every arming would
+have started a kick whatever NB read. With the chain gate held at VDD
+instead, the chain nodes floated and were coupled to 2.2 V at the end of
+each kick. The chain gate stays switched by KICK as in the first drawing.
+
+3.12 Re-armed kick cut short while GP slews
+-------------------------------------------
+
+When a kick starts after a dip, XSG ties DIODE to GP, which is still 0.4 to
+0.7 V under VDD. DIODE follows GP until the limiter has pulled it down,
+about 7 us at ss_cold, so every copy of the diode current collapses, and
+XMD, on the charge that NB still holds, ended the kick within a microsecond.
+The kick then stopped and started again four to five times in 25 us after
+each dip (scratch copies of the dip deck). XPDB now holds SENSE while a copy
+of the mirror current (XGC on GP) is under a fifteenth of the current that
+NW last carried (XNC), which is true only while the mirror is off. With
+XNC at a fifth of the NW unit the hold ended later, but the copy drew 1.5
+to 2.2 nA once the loop ran, and with two fifths a second kick followed the
+first within 2 us after some dips.
+
+3.13 Chain end pulled to VDD latched the trigger
+------------------------------------------------
+
+A pfet from C15 to VDD while KICK was low refilled the chain in a
+microsecond after each release. With the start-up extracted, SENSE stopped
+at 0.665 V after the first release at tt: KICKB sat near half the supply,
+XPCS conducted from the now stiff C15 and held SENSE against XMD, and the
+Schmitt trigger drew 1.6 uA (idd_na 1722 in enable, tt, start-up
+extracted). The pfet was removed. The chain refills in about 10 us through
+its own devices, and C15 is at VDD through XPCS as soon as ENI falls.
+
+3.14 Arming blocked in a slow supply ramp
+-----------------------------------------
+
+With XPDB in series with XPDF, so that the mirror copy could block the arm,
+the 10 ms supply ramp at ss_cold ended 44% low (err10m_pct 44.06, startup,
+every block extracted). The first kick came at VDD 0.81 V, too early for the
+loop, and the loop then crept up with the mirror at 1 to 2% of I. In any
+steady state NW follows the mirror, so the copy blocked the arm although
+LIVE was low. XCDK now ties CD to DIODE while KICK is high, so LIVE is high
+during every kick and reads the loop again within microseconds after it, and
+XPDF arms on LIVE alone. XPDB holds SENSE on its own path and only while
+the mirror is off. XGC is then on all the time, so XNC is 1/18 of an NW
+unit and costs 0.3 to 0.7 nA. XCL1 takes part of Ik while CD is on DIODE,
+and with eight limiter units the tt wake-up peaked at 0.5112 V against the
+band's 0.5114 V, so wake_us read 66.0 us and the model 78.6 us (model_wake
+19.1%, model, tt, every block extracted). Seven limiter units and two diode
+units bring the legs back to 1.0 to 1.5 I and the model within 0.9%.
+
+3.15 Slow wake-up after a short EN low
+--------------------------------------
+
+With EN high for 50 us, low for 20 us and high again, VREF settles from the
+second rise in 170.1, 226.5 and 126.1 us at tt, ss_cold and ff_hot against
+86.1, 183.9 and 76.4 us from power-down (rewake and enable, every block
+extracted). The start-up is back at its power-down state within a
+microsecond (section 3.16), and its kick ends 44.4 us after the first rise
+and 44.8 us after the second at tt. The rest comes from the OTA. Its load
+gate OD is not cleared while EN is low: it stayed at 0.83 to 0.89 V through
+the 20 us low against 1.164 V after a long power-down, and after the release
+the loop closed its last 2% slowly (scratch copy of rewake, tt, first
+drawing, every block extracted). With OD pulled to VDD by an ideal switch
+while EN was low, the loop took yet another path, so OD needs a defined
+power-down level of its own in lavref_ota. The rewake row is met at every
+corner.
+
+3.16 One-shot kick and power-down levels
+----------------------------------------
+
+The start-up now kicks whenever LIVE is low, as before, but every kick
+ends on NB. While KICK is high, XCDK puts the load gate CD on DIODE, XCL2
+drives LIVE high and XPDF lets go, so the release is left to XMD against
+the chain copy, as for the first kick. Right after a dip XPDB holds SENSE
+until the mirror runs (BLK). After the release CD starts from below its
+level and settles through XCL1 in microseconds, so LIVE reads the loop
+again and a kick starts only if the comparator finds the loop under its
+threshold. When ENI falls, a local ENB and a NOR driver on KICK take KICK
+low, and DIODE, the limiter nodes, the chain and its gate, CD, LIVE, BLK,
+the tail node and the Schmitt node SP go to their power-down levels. The
+limiter has seven units, the kick diode two units with XCL1, the chain twelve
+units and the comparator tail one device of W 1.5, L 10. The header of
+lavref_startup.spice derives each size. The cell keeps its outline of
+67.0 x 34.7 um and its port positions, with the chain in four rows and the
+mirror copy and the ENI-gated pfets in the top row, and it is clean in both
+DRC decks with 66 devices and 8 ports matched and 398.5 fF of wiring
+(signoff run on lavref_support.toml, drc, lvs and pex). The macro is clean
+in both decks and matches with 193 devices and 4 ports (lavref_macro.toml,
+drc, lvs and lef).
+
+The figures before and after the repair are listed below, each cell giving
+the first drawing and then the repair. Every block was extracted, each
+bench ran at one corner in its own run folder (signoff sim on lavref.toml),
+and the first drawing ran from the tree of commit 8a2e6bb with the benches
+of this change.
+
+======================  ======================  ======================  ======================
+Figure                  tt                      ss_cold                 ff_hot
+======================  ======================  ======================  ======================
+enable wake_us          86.68, 86.05            198.08, 183.93          80.21, 76.44
+dip recover_us          119.37, 184.48          75.25, 263.19           103.32, 207.10
+dip kick_us             84.88, 3.50             159.97, 4.40            55.59, 3.41
+rewake wake_us          176.44, 170.10          226.57, 226.47          136.32, 126.05
+kick ia_peak_ratio      1.245, 1.327            1.000, 1.011            1.361, 1.466
+kick ikick_na           0.00074, 0.00074        0.00052, 0.00052        0.00105, 0.00105
+pd idd_na                                                               0.227, 0.225
+tc ppm                                          30.11, 30.62
+======================  ======================  ======================  ======================
+
+The dip now recovers in a time set by the loop alone, 217.3 to 257.6 us
+over 30 mismatch seeds at ss_cold, where the first drawing gave 65.0 to
+80.0 us in 7 of 10 seeds and 221.6 to 225.3 us in 3. The kick after the
+return lasts 4.4 to 5.6 us. The first ten seeds are listed below (dip,
+ss_cold, --samples 10 and 30, extracted).
+
+======  ================================  ================================
+Seed    First drawing (recover, kick)     Repair (recover, kick)
+======  ================================  ================================
+1       225.32, 154.05 us                 219.74, 5.20 us
+2       65.73, 173.08 us                  245.64, 4.69 us
+3       79.58, 166.61 us                  255.28, 4.97 us
+4       77.91, 159.69 us                  234.95, 5.01 us
+5       66.66, 148.23 us                  249.13, 4.84 us
+6       77.39, 153.94 us                  217.63, 5.37 us
+7       221.62, 160.58 us                 254.31, 4.37 us
+8       67.11, 152.16 us                  229.15, 4.79 us
+9       64.98, 145.44 us                  249.54, 4.49 us
+10      221.56, 177.77 us                 237.72, 4.91 us
+======  ================================  ================================
+
+The levels below were read 1 us after ENI falls in a scratch copy of the
+rewake deck at tt (extracted), 5.6 us after the release of the first kick,
+and compared with the levels 590 us after EN falls in the pd deck. After the
+repair every node is within 60 mV of its power-down level, except KU inside
+the NOR, which an off pfet leaves near a pfet threshold (0.715 V against
+0.627 V).
+
+==================  ============================  ============================
+Node                First drawing (1 us, off)     Repair (1 us, off)
+==================  ============================  ============================
+DIODE               1.038, 1.291 V                1.800, 1.800 V
+CG                  1.032, 1.271 V                0.000, 0.000 V
+L0                  1.922, 1.286 V                0.000, 0.000 V
+L1 to L6            -0.42 to -0.37, -0.16 V       0.000, 0.000 V
+chain nodes         2.07 to 2.24, 1.86 to 1.90 V  1.74 to 1.79, 1.800 V
+CD                  1.230, 1.234 V                1.800, 1.800 V
+CT                  -0.089, 0.000 V               0.000, 0.000 V
+T1                  -0.176, -0.013 V              (no such node)
+SP                  0.858, 0.721 V                0.003, 0.000 V
+LIVE                1.800, 1.800 V                0.000, 0.000 V
+SENSE               1.801, 1.800 V                1.796, 1.800 V
+KICK                1.806, 1.800 V                0.000, 0.000 V
+==================  ============================  ============================
+
+Every row of lavref was run once with this start-up extracted (signoff sim,
+one bench at one corner a run): vref, idd_on, wake, idd_off, tc, line,
+psrr, pm, startup (err10m_pct 0 at every corner), kick_peak, kick_residue,
+dip_recover, rewake and model_wake (0.85, 3.90 and 0.47%) at tt, ss_cold and
+ff_hot, mismatch over 50 seeds at tt (sigma/mean 0.0079), escape over 30
+seeds at tt (at most 0.0005%) and dip_recover_mc over 30 seeds at ss_cold,
+and all were met. The log of tc at ss_cold holds 44 gmin notes against 32
+with the first drawing, each stepping completed.
+
 4. Output stage
 ===============
 
@@ -570,3 +770,296 @@ ports were computed, and a stale lavref.mag from an earlier run was read in
 under the new drawing. The top cell now places each block with
 ``getcell ... child ll parent X Y`` and deletes its build folder first, as
 the block drivers do.
+
+8. Trimmed output stage
+=======================
+
+lavref_out_trim keeps the stack of lavref_out (VREF = VGS10 - VGS9 + VGS11)
+and adds the trim to M10. M10 is four lvt units of W 1 um, L 20 um in
+series, and under it hangs a chain of 15 units, each a regular-threshold
+device of 0.56 to 4.5 squares followed by zero to three lvt pieces (W 1.78
+um, L 4 um). A binary tree of 30 nfet switches driven by T[3:0] and TB[3:0]
+connects the tap under unit k to VSS for code k, so each code step adds one
+unit at the source end of M10. The regular device raises VGS10 with a
+negative slope, the lvt pieces under it add density with a positive slope,
+and the counts keep the slope change of every unit small. M11 moved to the
+L 4-8 bin (W 25 um, L 5 um) and M10 to W/L 1/80 to lower the level, and M9
+has 14 devices. The header of the
+lavref_out_trim netlist gives the derivation. The schematic of the block is
+shown below, with the five shared blocks simulated from their extraction.
+
+::
+
+   IO1 ──┬──────────────┬─────────────── gate of every M10, chain and M9 device
+         │              │
+        M10 (4 x lvt)  M9 (14 x 01v8) ── D9 ── XSW9 ── VDD
+         │              │
+        P0 ── unit 1 ── P1 ── unit 2 ── ... ── P14 ── unit 15 ── VSS
+         │               │                      │
+         └──── tap decoder (T0..T3, TB0..TB3) ──┴──────────────── VSS
+                        │
+   VREF ── M11 (2 x 2 lvt, W 25, L 5) ── B ── sink (4 units from NW) ── VSS
+
+8.1 Level too high for the trim range
+-------------------------------------
+
+A regular-threshold chain can only raise VGS10, so code 0 is the lvt-only
+stack and must sit about 35 mV under 0.500 V at tt, or the fs part cannot be
+trimmed down. The stack of lavref_out, placed with its least-squares slope at
+zero over -40 to 85 C, sits at 517 mV (tt, scratch probes fed by copies of
+the mirror legs, shared blocks extracted). M9 in seven other bins and sizes
+moved that level by under 6 mV, and M10 in the lvt L 2-4 bin raised it. M11
+in the L 4-8 bin (W 25 um, L 5 um) lowered it by 31 mV and M10 at W/L 1/80
+(four units of W 1 um, L 20 um, with 14 M9 devices) by another 17 mV, so code
+0 sits at 468.8 mV at tt, 440.5 mV at sf and 497.1 mV at fs (trim, schematic).
+
+8.2 Flavour steps that are not slope-neutral
+--------------------------------------------
+
+With M10 in moderate inversion, a regular piece at its source end sits near
+its own threshold, so the first pieces shift the level by a flavour step and
+later ones mostly add length. Added alone (scratch probes, tt), 32 regular
+pieces of W 8 um, L 4.5 um raised the zero-slope level by 73 mV, but the
+slope fell by 85 uV/K, most of it in the first ten pieces. Three to one lvt
+pieces of W 2 um, L 4.5 um under each of the first pieces, and one in a few
+later units, kept the slope within 16 uV/K over the whole chain in the probes
+and within 4 uV/K between codes 0, 8 and 15 in the trim bench.
+
+8.3 Wake-up slowed by the chain gates (closed)
+----------------------------------------------
+
+Every chain gate hangs on IO1, which charges from its mirror leg at I/2. The
+first chain had 42 regular pieces of W 8 um, L 4.5 um and 24 lvt pieces of
+W 2 um, L 4.5 um under an M10 of eight W 2 um, L 20 um units, about 2000 um2
+of gate or 17 pF on IO1, and missed the wake row (enable, schematic of
+lavref_out_trim, shared blocks extracted), as listed below.
+
+==========  ==========  ==========  ==========
+Corner      code 0      code 8      code 15
+==========  ==========  ==========  ==========
+tt          596.3 us    545.5 us    472.4 us
+ss_m40      758.9 us    649.8 us    561.1 us
+ff_85       499.6 us    478.7 us    432.3 us
+==========  ==========  ==========  ==========
+
+Four attempts with less gate on IO1 were made (trim and enable, schematic),
+and the fourth is kept.
+
+1. Regular pieces of W 2 um, L 1.125 um (L 1-2 bin), 16 times less gate.
+   The wake-up fell to 131 to 194 us at tt, but the pieces are far more
+   negative in slope (kt1 -0.417 in that bin): the slope at code 8 read
+   -64 uV/K against -5.6 uV/K at code 0, tc_ppm 155.7 and the largest step
+   10.6 mV.
+2. Regular pieces of W 4 um, L 2.25 um (W 3-5, L 2-4 bin) with lvt pieces of
+   W 1 um, L 2.25 um. The wake-up read 243.8 to 321.4 us at ss_m40, but the
+   slope at code 8 fell by 54 uV/K from code 0 and tc_ppm was 150.3 at tt.
+3. The same with about twice the lvt pieces in units 1 to 8. The slope
+   change fell to 7.3 uV/K, but unit 1 alone stepped 15.6 mV and code 1 at
+   fs read 509.9 mV, so the fs part could not be trimmed within 1%
+   (error_pct 1.29).
+4. The squares of each unit kept, but each unit drawn as one regular device
+   in the narrowest bin whose vth0 lies within 12 mV and kt1 within 0.003 of
+   the W 7+, L 4-8 bin (W 1.68-3 um at L 2-4, 4-8 and 8-20 um). The gate
+   area of a square is W^2, so the eight pieces of unit 15 (4.5 squares,
+   288 um2) became one W 2 um, L 9 um device (18 um2). Units 1 to 5 need
+   0.56 squares, which no narrow bin reaches at L 2 um or more, and stay at
+   W 7.2 um, L 4.05 um. M10 went to four W 1 um, L 20 um units (W/L 1/80,
+   80 um2) and M9 to 14 devices, and the lvt pieces to W 1.78 um, L 4 um
+   (2.25 squares). The gate on IO1 fell to about 680 um2 (5.8 pF), and the
+   wake-up to 133.9 to 188.9 us at tt and 190.9 to 272.5 us at ss_m40. In the
+   scratch probes at tt (fed by copies of the mirror legs, schematic) M10 at
+   W 1 um raised the slope by 19 uV/K, which two fewer M9 devices took
+   back, and M9 at L 1 um would have lowered it by 83 uV/K, so M9 keeps
+   L 1.5 um. With two lvt pieces in unit 6 and two in unit 9 the
+   slope change read 5.18 uV/K at ff_85, because code 8 fell 5.2 uV/K under
+   codes 0 and 15 (trim, schematic). One lvt piece moved from unit 9 to unit
+   6 brought ff_85 to 1.11 uV/K, but ss_m40 then read 5.02 uV/K with code 8
+   that much over both ends. The corners pull code 8 in opposite
+   directions, so half a piece (W 3.56 um, L 4 um, 1.12 squares) went back
+   from unit 6 to unit 9. This design is kept, and its figures are in
+   section 8.5.
+
+8.4 Records split by ngspice notes
+----------------------------------
+
+The first trim bench echoed each code's VREF into a log that also held
+ngspice's standard error, and a gmin-stepping note cut the record of code
+14 in two, so the code went missing. The bench now writes standard error to
+a file of its own (trim.err) and still checks both for errors, and a record
+that is missing or garbled stops the bench.
+
+8.5 Figures
+-----------
+
+The trim bench gives the figures below at the five corners (trim, schematic
+of lavref_out_trim with the five shared blocks extracted, no mismatch). The
+slopes come from sweeps at codes 0, 8 and 15 in 25 C steps, and only the
+best code is swept in 5 C steps for the box figure. A run takes 78 s at tt on
+one core (2 min 47 s with four sweeps in 5 C steps) and about 13 min at
+ss_m40, where every operating point needs gmin stepping.
+
+==========  =======  ==========  ===========  ===========  ==========  ===============
+Corner      code     error_pct   min_step_mv  max_step_mv  tc_ppm      slope_delta_uvk
+==========  =======  ==========  ===========  ===========  ==========  ===============
+tt          6        0.126       3.559        6.902        97.71       0.932
+ss_m40      1        0.360       3.620        6.667        80.12       4.598
+ff_85       8        0.033       3.522        7.650        105.68      3.201
+sf          12       0.287       3.512        7.011        107.39      1.153
+fs          0        0.583       3.603        6.796        74.68       2.990
+==========  =======  ==========  ===========  ===========  ==========  ===============
+
+The code range runs from 468.8 to 540.0 mV at tt (-42.5 to +28.8 mV about
+code 8), from 440.5 to 511.9 mV at sf and from 497.1 to 568.1 mV at fs, so
+the fs part trims only at code 0.
+
+The tc deck and the enable bench give the figures below at codes 0, 8 and
+15 (tc and enable, schematic of lavref_out_trim with the five shared blocks
+extracted, no mismatch). tc at code 8 holds at every corner, and the stretch
+figure of 80 ppm/C at tt is missed (96.2 ppm/C).
+
+==========  ==========================  ==========================  ===========
+Corner      tc, codes 0, 8, 15 (ppm/C)  vref_v, codes 0, 8, 15 (V)  idd_na, 8
+==========  ==========================  ==========================  ===========
+tt          79.8, 96.2, 91.3            0.4688, 0.5113, 0.5400      135.64
+ss_m40      74.8, 89.9, 88.0            0.4915, 0.5325, 0.5602      105.35
+ff_85       85.4, 105.7, 96.0           0.4533, 0.4998, 0.5300      175.39
+sf          85.6, 103.6, 96.1           0.4405, 0.4833, 0.5119      136.43
+fs          74.7, 89.7, 87.2            0.4971, 0.5392, 0.5681      134.69
+==========  ==========================  ==========================  ===========
+
+The enable bench gives the wake-up times below (enable, schematic of
+lavref_out_trim with the five shared blocks extracted). The line and stab
+decks give the VREF change across 1.62 to 1.98 V, the larger of -40 and
+85 C, and the phase margin at code 8 (line and stab, same netlists).
+
+==========  ==========================  ===========  ==========
+Corner      wake_us, codes 0, 8, 15     line (mV)    pm (deg)
+==========  ==========================  ===========  ==========
+tt          188.9, 163.4, 133.9         1.79         68.4
+ss_m40      272.5, 229.6, 190.9         1.79         70.6
+ff_85       153.9, 138.0, 123.0         1.79         67.5
+sf          179.7, 153.2, 124.1         (1.81)       68.5
+fs          200.3, 176.2, 148.5         1.78         68.2
+==========  ==========================  ===========  ==========
+
+The line row is not measured at sf, because the sweep at -40 C stops at
+1.80 V with no operating point (line, schematic). The figure in brackets is
+the 85 C sweep alone. The same deck at sf and -40 C, run by hand with the
+first chain and with the design before the half pieces in place of this
+netlist, completes with 1.42 mV both times (line deck, schematic), so the
+failure is one of convergence in this netlist and still needs a fix.
+
+With 50 mismatch samples at tt the enable deck gives VREF from 500.88 to
+518.70 mV with a sigma of 4.03 mV at code 8, a sigma/mean of 0.0079, and
+wake-up times from 155.9 to 172.4 us (mc, enable deck with 50 samples,
+schematic). Three sigma of mismatch (12.1 mV) stays inside the code range at
+tt. The trim bench has not yet run with mismatch samples.
+
+9. Trimmed grade benches
+========================
+
+The benches of lavref run on lavref_trim from ``benches/trim/`` and share
+the measurement includes and post scripts of ``benches/``. The TRIM pins are
+driven by the two-inverter driver of the EN pin in the ven domain
+(``benches/trim/drivers.inc``), from the corner's code
+(``benches/trim/pins.inc``) or, in tstep, from edges of their own. The top
+cell and lavref_trim_in carry estimated wire loads, whose sources are given
+in their headers. A trim input at 1.62 V with VDD at 1.98 V draws 55 pA at ff
+and 85 C (transient of lavref_trim_in alone, schematic), against 0.5 nA.
+
+9.1 Routes of the trimmed top
+-----------------------------
+
+The top cell first carried no wire loads. With the routes taken from the
+drawn lavref macro and lavref_out_trim still an untrimmed copy of
+lavref_out, the enable bench on lavref_trim is compared below with the
+lavref macro extracted flat at the same process, supply and temperature
+(enable, lavref_trim with the trim blocks as schematics and the shared
+blocks extracted).
+
+================================  ==============  ===================
+Case                              lavref_trim     lavref, macro flat
+================================  ==============  ===================
+tt                                81.7 us         93.3 us
+ss, 1.62 V, 0 C, high R and C     209.2 us        192.8 us
+ff, 1.98 V, 70 C, low R and C     76.3 us         83.5 us
+================================  ==============  ===================
+
+The typical case is 12% short, over the 10% that the wire loads aim for.
+That copy of the output stack was a schematic with no wiring of its own,
+where the drawn lavref_out carries 96 fF, so the rest of the difference
+belongs to the output stack's own wire loads.
+
+9.2 Trim excursion read as lacking its unit
+-------------------------------------------
+
+On a scratch stack with a real code step, tstep printed an excursion of
+0.0666 mV at ss_m40, and the sign-off refused it as a figure that seemed
+not to be in mV. A small excursion is the expected result of a good step,
+so the tstep bench lists ``settle_us`` and ``excursion_mv`` as printed.
+
+9.3 Trim step before VREF had settled
+-------------------------------------
+
+The first tstep deck raised EN at 20 us and stepped the code at 600 us.
+With the trimmed stack's slow wake-up (section 8.3) VREF still moved by
+2.7 mV over the 100 us before the first step at ss_m40, and tstep.tcl
+refused the record. The deck now starts from the checked operating point
+with EN high, so VREF is settled at code 7 from the start, and steps at
+300 and 800 us.
+
+At sf the measure then refused the window before the second step, in which
+VREF moved by 0.67 mV. The drivers of bits 0 to 2 switch a few ns before
+TRIM3 crosses its midpoint, and VREF moves with them. The settled windows
+now end 1 us before each edge, and the step windows start there. The test
+record ``tstep_lead.dat`` holds that case.
+
+9.4 Line sweep with no operating point at ff and -40 C
+------------------------------------------------------
+
+The line row runs at -40 and 85 C at every corner, and at ff_85 and -40 C
+the first sweep point (VDD 1.62 V) found no operating point, while the
+checked operating point at 1.98 V had converged. The shared starting guess
+holds the start-up's nodes at the corner's own supply, 1.98 V there. The
+sweep now runs down from 1.98 V, which converged at every corner and both
+temperatures.
+
+9.5 Dip record without the kick
+-------------------------------
+
+Once dip.tcl also read how long the kick stays on after the return, the
+dip deck of lavref_trim stopped with a record that lacked
+``v(xdut.xst.kick)``. The deck now saves and writes that node, as the
+deck of lavref does.
+
+9.6 Figures
+-----------
+
+Every bench ran once at each corner on one copy of the tree, taken while
+lavref_out_trim was still being revised, so later revisions of that block
+are not covered (lavref_trim, trim blocks as schematics, shared blocks
+extracted, no mismatch unless stated). On that copy the trim bench at tt
+gave code 6, error_pct 0.23, steps of 3.55 to 6.90 mV, tc_ppm 99.4 and a
+slope change of 1.67 uV/K. Every row and project row is met, and the
+stretch row tc_typ is missed at tt (97.9 ppm/C against 80).
+mc gave sigma/mean 0.00858 over 50 samples at tt, and escape at most
+0.00033% over 30 samples at tt and at most 0.00039% without mismatch at
+the other corners.
+
+==========  ==========  =========  ==========  =========  =============  ==========  ==========
+Corner      wake        rewake     dip         tc         line           settle      excursion
+==========  ==========  =========  ==========  =========  =============  ==========  ==========
+tt          156.4 us    206.2 us   186.5 us    97.9       1.39, 1.79 mV  5.04 us     0.148 mV
+ss_m40      224.6 us    246.8 us   231.2 us    90.2       1.40, 1.79 mV  1.35 us     0.131 mV
+ff_85       132.1 us    159.6 us   257.5 us    107.5      1.37, 1.79 mV  6.74 us     0.161 mV
+sf          146.3 us    193.6 us   242.6 us    105.4      1.42, 1.81 mV  6.11 us     0.174 mV
+fs          169.9 us    212.0 us   161.3 us    91.3       1.36, 1.78 mV  3.93 us     0.137 mV
+==========  ==========  =========  ==========  =========  =============  ==========  ==========
+
+tc is in ppm/C over -40 to 85 C at code 8, and line is given at -40 and
+85 C. The code step from 7 to 8 reads 5.36 to 6.27 mV in tstep. The
+power-down current at 85 C and 1.98 V is at most 0.63 nA (ff_85, code 15),
+the phase margin at least 67.5 deg (ff_85), the rejection at 1 kHz at least
+43.2 dB (ss_m40), the kick peak at most 1.40 times its final value (sf) and
+its residue at most 0.0013 nA (ff_85). After the dip at ff_85 the kick stays
+on for 162.8 us, against 3.1 to 4.8 us at the other corners.

@@ -14,40 +14,50 @@
 * Level
 *   With tnom 30 C and tempmod 0 a threshold extrapolates to vth0 - kt1 at
 *   0 K. The bins in use give
-*     M10, lvt   W 1-3,  L 8-20   vth0 0.431   kt1 -0.255   0.686 V
-*     M11, lvt   W 7+,   L 4-8    vth0 0.418   kt1 -0.254   0.672 V
-*     M9,  01v8  W 7+,   L 1-2    vth0 0.508   kt1 -0.374   0.882 V
-*   so VTH10 + VTH11 - VTH9 extrapolates to 0.476 V. The width, length and
+*     M10, lvt   W 1-1.65, L 8+    vth0 0.423   kt1 -0.258   0.681 V
+*     M11, lvt   W 7+,     L 4-8   vth0 0.418   kt1 -0.254   0.672 V
+*     M9,  01v8  W 7+,     L 1-2   vth0 0.508   kt1 -0.374   0.882 V
+*   so VTH10 + VTH11 - VTH9 extrapolates to 0.471 V. The width, length and
 *   body terms of the cards and the T ln T terms of the unequal mobility
 *   exponents move the level at zero slope by tens of millivolts, so the
 *   bins were chosen by simulation (design notes, section 8). At a least-
 *   squares slope of zero over -40 to 85 C, the lvt-only stack of lavref_out
 *   sits at 517 mV (tt). M11 in the L 4-8 bin (W 25, L 5) lowers that by
-*   31 mV and a wider M10 (W 2, L 20, eight in series, W/L 1/80, nearer weak
-*   inversion) by 17 mV, so code 0 sits near 467 mV at tt, 29 mV under it at
-*   sf and 29 mV over it at fs. The chain then spans about 68 mV.
+*   31 mV, and M10 at W/L 1/80 (W 1, L 20, four in series, nearer weak
+*   inversion) with 14 M9 devices by another 17 mV, so code 0 sits near
+*   469 mV at tt, 28 mV under it at sf and 28 mV over it at fs. The chain
+*   then spans about 71 mV.
 *
 * Slope
 *   A density knob (M9 count, M11 strings, node B sink, lvt length in M10)
 *   moves VREF by T times its slope change, n (k/q) ln r, which is 3.3 uV/K
 *   for each millivolt at 300 K. A regular piece at the source end of M10
 *   raises the local threshold, and with it VGS10, by a fraction of the
-*   flavour step (vth0 0.519 against 0.431 in the L 8-20 bins) and makes
-*   VREF more negative in slope, about -2 uV/K for each millivolt for the
-*   first pieces and less further down the chain. Each regular piece
-*   (W 8, L 4.5, 0.56 squares) therefore carries lvt pieces of W 2, L 4.5
-*   (2.25 squares, about +4 uV/K each) under it, three for the first piece,
-*   fewer further down and one in a few of the later units, so that each unit
-*   leaves the slope within a few uV/K of its neighbour. M9 has sixteen
-*   devices, which puts the least-squares slope at code 8 near -6 uV/K and the
-*   flat point near 17 C at tt.
+*   flavour step (vth0 0.514 to 0.526 against 0.423) and makes VREF more
+*   negative in slope, about -2 uV/K for each millivolt for the first units
+*   and less further down the chain. Each unit therefore carries lvt pieces
+*   of W 1.78, L 4 (2.25 squares, about +4 uV/K each) under its regular
+*   device, two or three in units 1 to 8 and one in unit 9 and in a few of
+*   the later units, so that each unit leaves the slope within a few uV/K
+*   of its neighbour. Code 8 sits over both ends in slope at ss_m40 and
+*   under them at ff_85, so units 6 and 9 each end with a half piece
+*   (W 3.56, L 4, 1.12 squares) that centres it. M9 has 14 devices, which
+*   puts the least-squares slope at code 8 near -6 uV/K at tt.
 *
-* Step weights
-*   The source end gains less from each added piece as the chain grows, so
-*   the units hold 1, 1, 1, 1, 1, 2, 2, 2, 2, 3, 3, 4, 5, 6 and 8 regular
-*   pieces (42 in all), which keeps every step between about 3 and 7 mV at
-*   tt. Code 8 keeps units 1 to 8 (13 pieces).
-*
+* Step weights and bins
+*   The source end gains less from each added square as the chain grows, so
+*   the units hold 0.56 (units 1 to 5), 1.12 (6 to 9), 1.69 (10 and 11),
+*   2.25, 2.81, 3.38 and 4.5 squares of regular device, which keeps every
+*   step between about 3.5 and 7 mV at tt. Code 8 keeps units 1 to 8.
+*   The gate area of a square is W^2, so every unit uses the narrowest
+*   device whose bin keeps vth0 within 12 mV and kt1 within 0.003 of the
+*   W 7+, L 4-8 bin, in which the regular pieces stay near slope-neutral.
+*   A unit of 0.56 squares needs W 3.6 or more at L 2, which only the W 3-5
+*   and W 7+ bins reach, so units 1 to 5 stay at W 7.2, L 4.05. Units 6 to 9 use W 2.9, L 3.26 (W 1.68-3, L 2-4), and units 10
+*   to 15 use W 2 to 2.37 at L 4 to 9 (W 1.68-3, L 4-8 and L 8-20). W 3 to 5
+*   and L under 2 are avoided, because their kt1 and ute tilt each unit by
+*   tens of uV/K.
+
 * Decoder and switch resistance
 *   Taps P0 to P14 sit under units 1 to 15, and tap 15 is VSS. A binary
 *   tree of nfet switches (TB0 or T0, then bit 1, bit 2 and bit 3) connects
@@ -56,14 +66,15 @@
 *   microvolts of VSS, so its gate sees the full supply. At ss, -40 C and
 *   1.62 V (VT near 0.59 V, mu Cox near 370 uA/V^2) a W 0.84, L 0.5 switch
 *   gives L / (W mu Cox Vov) = 1.6 kOhm, four give 6.3 kOhm and 44 uV at
-*   7 nA, under a sixth of the tenth of the smallest step (2.9 mV). Off
+*   7 nA, under an eighth of the tenth of the smallest step (3.5 mV). Off
 *   switches leak about 25 pA each at ff and 85 C from the taps above the
 *   conducting one, a fraction of a percent of IO1.
 *
 * Gate load of IO1
-*   Every chain gate hangs on IO1, about 2000 um2 of gate (M10 320, regular
-*   pieces 1510, lvt pieces 220, M9 180), so IO1 carries about 17 pF and
-*   charges from its mirror leg at I/2. This sets the wake-up time.
+*   Every chain gate hangs on IO1, which charges from its mirror leg at I/2
+*   with tau = C n UT / (I/2). The gate area on IO1 is about 680 um2 (M10
+*   80, regular devices 254, lvt pieces 192, M9 158), or about 5.8 pF, and
+*   sets the wake-up time.
 
 * Node B, sinks and power-down
 *   As in lavref_out: four sink units from the NW diode take 2 I, of which
@@ -74,7 +85,7 @@
 * Wire loads
 *   The capacitors at the end are estimates of routes at about 0.1 fF per
 *   um, for a drawing with the chain in two columns beside M10: IO1 runs
-*   along every chain gate (about 400 um), each trim bit pair along the
+*   along every chain gate (at most 400 um), each trim bit pair along the
 *   decoder (about 100 um), and the taps and decoder nodes about 20 um.
 
 .subckt lavref_out_trim VDD VSS ENI ENB IO1 IO2 IO3 NW T0 T1 T2 T3 TB0 TB1 TB2 TB3 VREF
@@ -83,110 +94,85 @@
 * Stack and trim chain
 * ------------------------------------------------------------------------------
 
-* M10, eight lvt units in series, diode on IO1
-* W/L 1/80 sits nearer weak inversion and lowers the flat level by 17 mV
-XM10A  IO1   IO1   M1    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10B  M1    IO1   M2    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10C  M2    IO1   M3    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10D  M3    IO1   M4    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10E  M4    IO1   M5    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10F  M5    IO1   M6    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10G  M6    IO1   M7    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XM10H  M7    IO1   P0    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=20   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* M10, four lvt units in series, diode on IO1
+* W/L 1/80 sits nearer weak inversion and lowers the flat level
+XM10A  IO1   IO1   M1    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=20    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XM10B  M1    IO1   M2    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=20    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XM10C  M2    IO1   M3    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=20    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XM10D  M3    IO1   P0    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1    L=20    nf=1 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* chain units of regular pieces W 8, L 4.5, each followed by its lvt slope
-* pieces W 2, L 4.5, with counts that even out the steps and slopes
+* chain units, each a regular device followed by its lvt slope pieces
+* W 1.78, L 4; the squares set the step and the lvt count the slope
 
-* trim unit 1, regular pieces 1 to 1
-XR1    P0    IO1   C1_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD1a   C1_1  IO1   C1_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XD1b   C1_2  IO1   C1_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XD1c   C1_3  IO1   P1    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 1, 0.562 squares regular, 3 lvt pieces
+XR1    P0    IO1   C1_1  VSS  sky130_fd_pr__nfet_01v8      W=7.2  L=4.05  nf=1 ad=2.088  as=2.088  pd=14.98 ps=14.98
+XD1a   C1_1  IO1   C1_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD1b   C1_2  IO1   C1_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD1c   C1_3  IO1   P1    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 2, regular pieces 2 to 2
-XR2    P1    IO1   C2_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD2a   C2_1  IO1   C2_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XD2b   C2_2  IO1   P2    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 2, 0.562 squares regular, 2 lvt pieces
+XR2    P1    IO1   C2_1  VSS  sky130_fd_pr__nfet_01v8      W=7.2  L=4.05  nf=1 ad=2.088  as=2.088  pd=14.98 ps=14.98
+XD2a   C2_1  IO1   C2_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD2b   C2_2  IO1   P2    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 3, regular pieces 3 to 3
-XR3    P2    IO1   C3_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD3a   C3_1  IO1   C3_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XD3b   C3_2  IO1   P3    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 3, 0.562 squares regular, 2 lvt pieces
+XR3    P2    IO1   C3_1  VSS  sky130_fd_pr__nfet_01v8      W=7.2  L=4.05  nf=1 ad=2.088  as=2.088  pd=14.98 ps=14.98
+XD3a   C3_1  IO1   C3_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD3b   C3_2  IO1   P3    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 4, regular pieces 4 to 4
-XR4    P3    IO1   C4_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD4a   C4_1  IO1   C4_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XD4b   C4_2  IO1   P4    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 4, 0.562 squares regular, 2 lvt pieces
+XR4    P3    IO1   C4_1  VSS  sky130_fd_pr__nfet_01v8      W=7.2  L=4.05  nf=1 ad=2.088  as=2.088  pd=14.98 ps=14.98
+XD4a   C4_1  IO1   C4_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD4b   C4_2  IO1   P4    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 5, regular pieces 5 to 5
-XR5    P4    IO1   C5_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD5a   C5_1  IO1   C5_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XD5b   C5_2  IO1   P5    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 5, 0.562 squares regular, 2 lvt pieces
+XR5    P4    IO1   C5_1  VSS  sky130_fd_pr__nfet_01v8      W=7.2  L=4.05  nf=1 ad=2.088  as=2.088  pd=14.98 ps=14.98
+XD5a   C5_1  IO1   C5_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD5b   C5_2  IO1   P5    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 6, regular pieces 6 to 7
-XR6    P5    IO1   C6_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD6a   C6_1  IO1   C6_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XR7    C6_2  IO1   P6    VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 6, 1.124 squares regular, 2 lvt pieces and a half piece
+XR6    P5    IO1   C6_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
+XD6a   C6_1  IO1   C6_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD6b   C6_2  IO1   C6_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD6c   C6_3  IO1   P6    VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.56 L=4     nf=1 ad=1.0324 as=1.0324 pd=7.7   ps=7.7
 
-* trim unit 7, regular pieces 8 to 9
-XR8    P6    IO1   C8_1  VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD8a   C8_1  IO1   C8_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XR9    C8_2  IO1   P7    VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 7, 1.124 squares regular, 3 lvt pieces
+XR7    P6    IO1   C7_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
+XD7a   C7_1  IO1   C7_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD7b   C7_2  IO1   C7_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD7c   C7_3  IO1   P7    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 8, regular pieces 10 to 11
-XR10   P7    IO1   C10_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD10a  C10_1 IO1   C10_2 VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XR11   C10_2 IO1   C11_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD11a  C11_1 IO1   P8    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 8, 1.124 squares regular, 3 lvt pieces
+XR8    P7    IO1   C8_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
+XD8a   C8_1  IO1   C8_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD8b   C8_2  IO1   C8_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD8c   C8_3  IO1   P8    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 9, regular pieces 12 to 13
-XR12   P8    IO1   C12_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR13   C12_1 IO1   C13_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD13a  C13_1 IO1   P9    VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 9, 1.124 squares regular, 1 lvt piece and a half piece
+XR9    P8    IO1   C9_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
+XD9a   C9_1  IO1   C9_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD9b   C9_2  IO1   P9    VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.56 L=4     nf=1 ad=1.0324 as=1.0324 pd=7.7   ps=7.7
 
-* trim unit 10, regular pieces 14 to 16
-XR14   P9    IO1   C14_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR15   C14_1 IO1   C15_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR16   C15_1 IO1   C16_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD16a  C16_1 IO1   P10   VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* trim unit 10, 1.688 squares regular, 1 lvt piece
+XR10   P9    IO1   C10_1 VSS  sky130_fd_pr__nfet_01v8      W=2.37 L=4     nf=1 ad=0.6873 as=0.6873 pd=5.32  ps=5.32
+XD10a  C10_1 IO1   P10   VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 11, regular pieces 17 to 19
-XR17   P10   IO1   C17_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR18   C17_1 IO1   C18_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR19   C18_1 IO1   P11   VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 11, 1.688 squares regular, 1 lvt piece
+XR11   P10   IO1   C11_1 VSS  sky130_fd_pr__nfet_01v8      W=2.37 L=4     nf=1 ad=0.6873 as=0.6873 pd=5.32  ps=5.32
+XD11a  C11_1 IO1   P11   VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 12, regular pieces 20 to 23
-XR20   P11   IO1   C20_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR21   C20_1 IO1   C21_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR22   C21_1 IO1   C22_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD22a  C22_1 IO1   C22_2 VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XR23   C22_2 IO1   P12   VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 12, 2.25 squares regular
+XR12   P11   IO1   P12   VSS  sky130_fd_pr__nfet_01v8      W=2    L=4.5   nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* trim unit 13, regular pieces 24 to 28
-XR24   P12   IO1   C24_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR25   C24_1 IO1   C25_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR26   C25_1 IO1   C26_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR27   C26_1 IO1   C27_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR28   C27_1 IO1   P13   VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 13, 2.812 squares regular, 1 lvt piece
+XR13   P12   IO1   C13_1 VSS  sky130_fd_pr__nfet_01v8      W=2    L=5.625 nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XD13a  C13_1 IO1   P13   VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 14, regular pieces 29 to 34
-XR29   P13   IO1   C29_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR30   C29_1 IO1   C30_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XD30a  C30_1 IO1   C30_2 VSS  sky130_fd_pr__nfet_01v8_lvt  W=2    L=4.5  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XR31   C30_2 IO1   C31_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR32   C31_1 IO1   C32_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR33   C32_1 IO1   C33_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR34   C33_1 IO1   P14   VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 14, 3.375 squares regular
+XR14   P13   IO1   P14   VSS  sky130_fd_pr__nfet_01v8      W=2    L=6.75  nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* trim unit 15, regular pieces 35 to 42
-XR35   P14   IO1   C35_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR36   C35_1 IO1   C36_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR37   C36_1 IO1   C37_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR38   C37_1 IO1   C38_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR39   C38_1 IO1   C39_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR40   C39_1 IO1   C40_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR41   C40_1 IO1   C41_1 VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
-XR42   C41_1 IO1   VSS   VSS  sky130_fd_pr__nfet_01v8      W=8    L=4.5  nf=1 ad=2.32   as=2.32   pd=16.58 ps=16.58
+* trim unit 15, 4.5 squares regular
+XR15   P14   IO1   VSS   VSS  sky130_fd_pr__nfet_01v8      W=2    L=9     nf=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Tap decoder
@@ -236,7 +222,7 @@ XS31   SC1   T3    VSS   VSS  sky130_fd_pr__nfet_01v8      W=0.84 L=0.5  nf=1 ad
 * Follower and output diode
 * ------------------------------------------------------------------------------
 
-* M9, 16 devices, follower to node B
+* M9, 14 devices, follower to node B
 * the count sets the slope at code 8
 XM9_01 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
 XM9_02 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
@@ -252,8 +238,6 @@ XM9_11 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad
 XM9_12 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
 XM9_13 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
 XM9_14 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
-XM9_15 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
-XM9_16 D9    IO1   B     VSS  sky130_fd_pr__nfet_01v8      W=7.5  L=1.5  nf=1 ad=2.175  as=2.175  pd=15.58 ps=15.58
 
 * M11, 2 strings of 2, diode from VREF to B
 * the L 4-8 bin lowers the flat level by 31 mV against L 1.5

@@ -21,10 +21,10 @@ proc code_log {values} {
     return "[join $lines \n]\n"
 }
 
-# wrdata record of a dc temp sweep, -40 to 85 C in 5 C steps
-proc sweep_record {expression} {
+# wrdata record of a dc temp sweep, -40 to 85 C in 5 C steps (25 C for slopes)
+proc sweep_record {expression {step 5}} {
     set lines [list [format "%-16s %s" temp-sweep v(vref)]]
-    for {set temp -40} {$temp <= 85} {incr temp 5} {
+    for {set temp -40} {$temp <= 85} {incr temp $step} {
         set value [expr [string map [list T $temp] $expression]]
         lappend lines [format " %.7e  %.7e" $temp $value]
     }
@@ -65,3 +65,10 @@ write_file trim_sweep_line.dat  [sweep_record {0.500 + 20e-6 * (T - 22.5)}]
 write_file trim_sweep_bowl.dat  [sweep_record {0.500 + 1e-6 * (T - 22.5) ** 2}]
 write_file trim_sweep_tilt.dat  [sweep_record {0.470 - 4e-6 * (T - 22.5)}]
 write_file trim_sweep_short.dat [join [lrange [split [sweep_record {0.5}] \n] 0 10] \n]
+
+# slope sweeps in 25 C steps, the same lines and bowl
+write_file trim_slope_line.dat  [sweep_record {0.500 + 20e-6 * (T - 22.5)} 25]
+write_file trim_slope_bowl.dat  [sweep_record {0.500 + 1e-6 * (T - 22.5) ** 2} 25]
+write_file trim_slope_tilt.dat  [sweep_record {0.470 - 4e-6 * (T - 22.5)} 25]
+write_file trim_slope_steep.dat [sweep_record {0.470 + 30e-6 * (T - 22.5)} 25]
+write_file trim_slope_short.dat [join [lrange [split [sweep_record {0.5} 25] \n] 0 4] \n]
