@@ -942,18 +942,33 @@ sf          179.7, 153.2, 124.1         (1.81)       68.5
 fs          200.3, 176.2, 148.5         1.78         68.2
 ==========  ==========================  ===========  ==========
 
-The line row is not measured at sf, because the sweep at -40 C stops at
-1.80 V with no operating point (line, schematic). The figure in brackets is
-the 85 C sweep alone. The same deck at sf and -40 C, run by hand with the
-first chain and with the design before the half pieces in place of this
-netlist, completes with 1.42 mV both times (line deck, schematic), so the
-failure is one of convergence in this netlist and still needs a fix.
+The figure in brackets at sf is the 85 C sweep alone, because the -40 C
+sweep of this netlist found no operating point (section 8.6).
 
 With 50 mismatch samples at tt the enable deck gives VREF from 500.88 to
 518.70 mV with a sigma of 4.03 mV at code 8, a sigma/mean of 0.0079, and
 wake-up times from 155.9 to 172.4 us (mc, enable deck with 50 samples,
 schematic). Three sigma of mismatch (12.1 mV) stays inside the code range at
 tt. The trim bench has not yet run with mismatch samples.
+
+8.6 Line sweep without an operating point at sf
+-----------------------------------------------
+
+With the half pieces of units 6 and 9 drawn as single lvt devices of
+W 3.56 um, L 4 um, the line sweep at sf and -40 C stopped at 1.80 V with no
+operating point, and the row had no value (line, schematic of
+lavref_out_trim, shared blocks extracted). The first chain and the design
+before the half pieces completed the same deck with 1.42 mV. Steps of
+10 mV, a sweep upwards from 1.62 V, and more gmin and source steps did not
+help (scratch copies of the flattened deck). W 3.56 um puts the device in
+the lvt W 3-5 bin, the only one of the chain outside the bin of the other
+lvt pieces. Each half piece is now two W 1.78 um, L 4 um pieces in parallel,
+which keeps its 1.12 squares and its gate area and puts it in the common
+bin. The sweep then completes at sf and -40 C with 1.42 mV, and the trim
+bench gives slope changes of 0.85, 4.32, 3.14, 1.22 and 2.89 uV/K at tt,
+ss_m40, ff_85, sf and fs against 0.93, 4.60, 3.20, 1.15 and 2.99 before
+(line and trim, same netlists, no mismatch). The tables of section 8.5 are
+from the netlist before this change.
 
 9. Trimmed grade benches
 ========================

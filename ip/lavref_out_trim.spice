@@ -41,7 +41,9 @@
 *   the later units, so that each unit leaves the slope within a few uV/K
 *   of its neighbour. Code 8 sits over both ends in slope at ss_m40 and
 *   under them at ff_85, so units 6 and 9 each end with a half piece
-*   (W 3.56, L 4, 1.12 squares) that centres it. M9 has 14 devices, which
+*   (two W 1.78, L 4 pieces in parallel, 1.12 squares) that centres it. A
+*   single W 3.56 device falls in another bin, and with it the line sweep
+*   at sf and -40 C found no operating point. M9 has 14 devices, which
 *   puts the least-squares slope at code 8 near -6 uV/K at tt.
 *
 * Step weights and bins
@@ -130,11 +132,12 @@ XR5    P4    IO1   C5_1  VSS  sky130_fd_pr__nfet_01v8      W=7.2  L=4.05  nf=1 a
 XD5a   C5_1  IO1   C5_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 XD5b   C5_2  IO1   P5    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 6, 1.124 squares regular, 2 lvt pieces and a half piece
+* trim unit 6, 1.124 squares regular, 2 lvt pieces and a half piece (XD6c, XD6d)
 XR6    P5    IO1   C6_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
 XD6a   C6_1  IO1   C6_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 XD6b   C6_2  IO1   C6_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
-XD6c   C6_3  IO1   P6    VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.56 L=4     nf=1 ad=1.0324 as=1.0324 pd=7.7   ps=7.7
+XD6c   C6_3  IO1   P6    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD6d   C6_3  IO1   P6    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
 * trim unit 7, 1.124 squares regular, 3 lvt pieces
 XR7    P6    IO1   C7_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
@@ -148,10 +151,11 @@ XD8a   C8_1  IO1   C8_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 a
 XD8b   C8_2  IO1   C8_3  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 XD8c   C8_3  IO1   P8    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
-* trim unit 9, 1.124 squares regular, 1 lvt piece and a half piece
+* trim unit 9, 1.124 squares regular, 1 lvt piece and a half piece (XD9b, XD9c)
 XR9    P8    IO1   C9_1  VSS  sky130_fd_pr__nfet_01v8      W=2.9  L=3.26  nf=1 ad=0.841  as=0.841  pd=6.38  ps=6.38
 XD9a   C9_1  IO1   C9_2  VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
-XD9b   C9_2  IO1   P9    VSS  sky130_fd_pr__nfet_01v8_lvt  W=3.56 L=4     nf=1 ad=1.0324 as=1.0324 pd=7.7   ps=7.7
+XD9b   C9_2  IO1   P9    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
+XD9c   C9_2  IO1   P9    VSS  sky130_fd_pr__nfet_01v8_lvt  W=1.78 L=4     nf=1 ad=0.5162 as=0.5162 pd=4.14  ps=4.14
 
 * trim unit 10, 1.688 squares regular, 1 lvt piece
 XR10   P9    IO1   C10_1 VSS  sky130_fd_pr__nfet_01v8      W=2.37 L=4     nf=1 ad=0.6873 as=0.6873 pd=5.32  ps=5.32
