@@ -41,10 +41,16 @@ layout:
 	  $(MAGIC) layout/$$part.tcl > build/layout/magic_$$part.log 2>&1 || { tail -20 build/layout/magic_$$part.log; exit 1; }; \
 	done
 
-# every configuration, each judged even when one before it fails
+# every configuration, each judged even when one before it fails. lavref_trim
+# runs beside the others, because its trim search at ss_m40 takes about 13
+# minutes on one core, and its report follows theirs.
 signoff:
+	mkdir -p build
+	$(SIGNOFF) run $(TRIM) > build/signoff_trim.log 2>&1 & trim=$$!; \
 	status=0; \
-	for config in $(CORE) $(SUPPORT) $(MACRO) $(CONFIG) $(TRIM); do $(SIGNOFF) run $$config || status=1; done; \
+	for config in $(CORE) $(SUPPORT) $(MACRO) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	wait $$trim || status=1; \
+	cat build/signoff_trim.log; \
 	exit $$status
 
 # layout picture of the drawn macro, committed
@@ -119,7 +125,7 @@ duty:
 # shortest benches at the crossings of the wide range, at code 8
 trim_crossings: layout
 	for corner in ss_85_low ff_m40_high tt_m40 tt_85 ff_85; do \
-	  for bench in enable pd stab dip trim; do $(SIGNOFF) sim $(TRIM_RUNS) $$bench --corner $$corner --out build/work/trim_crossings/$$corner/$$bench; done; \
+	  for bench in enable pd stab dip trim; do $(SIGNOFF) sim $(TRIM_RUNS) $$bench --corner $$corner --samples 0 --out build/work/trim_crossings/$$corner/$$bench; done; \
 	done
 
 # 30 mismatch samples of the trim search at the two extreme corners

@@ -15,8 +15,12 @@ let vref_op_v  = v(vref)
 let idd_op_na  = abs(i(vdd)) * 1e9
 let balance_mv = abs(v(xdut.za) - v(xdut.zb)) * 1e3
 print vref_op_v idd_op_na balance_mv
-if balance_mv > 2
-  echo "Error: operating point not balanced, ZA - ZB over 2 mV"
+
+* A balanced loop sits at the OTA's offset, whose sigma is about 1 mV under
+* mismatch, and every unbalanced point met so far read 79 mV or more, so the
+* bound is 10 mV.
+if balance_mv > 10
+  echo "Error: operating point not balanced, ZA - ZB over 10 mV"
   quit 1
 end
 if idd_op_na < 20

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 .control
 let balance = abs(v(xdut.za) - v(xdut.zb))
-if vecmax(balance) > 2m
-  echo "Error: a sweep point is not balanced, ZA - ZB over 2 mV"
+if vecmax(balance) > 10m
+  echo "Error: a sweep point is not balanced, ZA - ZB over 10 mV"
   quit 1
 end
 if vecmin(abs(i(vdd))) < 20n

@@ -312,7 +312,7 @@ foreach code @CODES@
   let vref_now = v(vref)
   let idd_now  = abs(i(vdd))
   let balance  = abs(v(xdut.za) - v(xdut.zb))
-  if balance > 2m
+  if balance > 10m
     echo "Error: operating point at code $code not balanced"
     quit 1
   end
@@ -343,7 +343,7 @@ foreach code @SLOPES@
   optran 0 1 1 0 10u 0
   dc temp @SLOPE@
   let balance = abs(v(xdut.za) - v(xdut.zb))
-  if vecmax(balance) > 2m
+  if vecmax(balance) > 10m
     echo "Error: a sweep point at code $code is not balanced"
     quit 1
   end
@@ -365,7 +365,7 @@ reset
 optran 0 1 1 0 10u 0
 dc temp @SWEEP@
 let balance = abs(v(xdut.za) - v(xdut.zb))
-if vecmax(balance) > 2m
+if vecmax(balance) > 10m
   echo "Error: a sweep point at code $code is not balanced"
   quit 1
 end

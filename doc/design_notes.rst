@@ -1078,3 +1078,19 @@ the phase margin at least 67.5 deg (ff_85), the rejection at 1 kHz at least
 43.2 dB (ss_m40), the kick peak at most 1.40 times its final value (sf) and
 its residue at most 0.0013 nA (ff_85). After the dip at ff_85 the kick stays
 on for 162.8 us, against 3.1 to 4.8 us at the other corners.
+
+9.7 Balance check under mismatch
+--------------------------------
+
+The shared operating-point check stopped a run whose ZA - ZB exceeded 2 mV.
+With 30 mismatch samples of the trim bench at tt, samples 12 and 24 stopped
+at the first operating point with 2.2 mV and gave no value, and the same two
+did so at ff_85 (trim with 30 samples, at tt in a whole run of
+``make test`` on a clean clone and at ff_85 on its own). Those points were balanced: VREF read
+0.509 V and the supply 126 nA. A balanced loop sits at the OTA's input
+offset, whose sigma is about 1 mV, so a 2 mV bound lies two sigma out. The
+unbalanced points that the check exists for read 79 mV (a 10 ps transient
+fallback at ss_cold, section 3.2) and 494 mV (the planted fault
+stab_fallback at ss_cold). The bound is now 10 mV in benches/opcheck.inc,
+benches/sweepcheck.inc and the trim bench's own checks, and stab_fallback
+still stops the run.

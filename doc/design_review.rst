@@ -544,3 +544,42 @@ drawn trim cells, and the table says so.
        with the steps read signed.
      - trim_step and trim_step_max at every corner, trim_error_mc over 30
        samples at tt, and ``make trim_mc_corners``.
+
+10. Results of the runs named in sections 8 and 9
+=================================================
+
+The runs below come from the whole run of ``make test`` on a clean clone of
+commit d4d7e61, with every shared block extracted and the two new blocks of
+lavref_trim as schematics, unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Id
+     - Run
+     - Result
+   * - F1
+     - dip, dip_recover_mc and rewake rows of lavref
+     - The kick after a dip lasts 3.4 to 4.4 us. The dip recovery is 184.5,
+       263.2 and 207.1 us at tt, ss_cold and ff_hot and 217.3 to 257.6 us
+       over 30 seeds at ss_cold, one mode instead of two. The rewake
+       figure is 170.1, 226.5 and 126.0 us against 86.1, 183.9 and 76.4 us
+       from power-down, and the rest of the difference lies in the OTA's
+       load gate (design notes, section 3.15).
+   * - F2
+     - every row of lavref_trim
+     - The new blocks and the top carry estimated wire loads. Their
+       extraction waits for the drawn trim cells.
+   * - F5
+     - every row of lavref_trim at sf and fs
+     - VREF at code 8 is 0.483 V (sf) and 0.539 V (fs), and both trim
+       within 1% (0.28% at code 12 and 0.58% at code 0).
+   * - G1
+     - tc, tc_trimmed and slope rows of lavref_trim, ``make trim_tc_codes``
+     - tc at code 8 at most 105.6 ppm/C, at the trimmed code at most
+       107.2 ppm/C, at codes 0 and 15 at most 95.9 ppm/C, and the slope
+       change from code 8 to codes 0 and 15 at most 4.32 uV/K (ss_m40).
+   * - G5
+     - trim_step and trim_step_max rows of lavref_trim
+     - Every step lies between 3.51 and 7.65 mV at the five corners.
