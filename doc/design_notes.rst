@@ -1052,7 +1052,9 @@ deck of lavref does.
 
 Every bench ran once at each corner on one copy of the tree, taken while
 lavref_out_trim was still being revised, so later revisions of that block
-are not covered (lavref_trim, trim blocks as schematics, shared blocks
+are not covered here. The whole run of ``make test`` on commit d4d7e61
+gives the figures of the final netlist, which the README lists with their
+margins (section 6.2) (lavref_trim, trim blocks as schematics, shared blocks
 extracted, no mismatch unless stated). On that copy the trim bench at tt
 gave code 6, error_pct 0.23, steps of 3.55 to 6.90 mV, tc_ppm 99.4 and a
 slope change of 1.67 uV/K. Every row and project row is met, and the

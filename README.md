@@ -5,14 +5,19 @@ lavref is a resistorless nanowatt CMOS voltage reference hard macro on SKY130
 It delivers about 0.5 V into 2 pF from under 200 nA and feeds the brown-out and
 wake-up comparators while the core sleeps. EN low is a true power-down with
 VREF held at VSS, and the wake-up time after EN rises is bounded so that a
-power manager can schedule it. There is no trim.
+power manager can schedule it. This grade, for 0 to 70 C, has no trim.
 
 The six blocks are drawn in Magic and placed and wired into the macro. Every
 row of the specification is simulated with each block's extracted netlist,
 the main function again with the whole macro extracted flat, and a timed
 real-number model in SystemVerilog follows the transistors' wake-up. The
 datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure with
-its source and the run that made it.
+its source and the run that made it, from a run before the start-up repair
+of this revision (section 2 gives the present figures).
+
+The second grade, lavref_trim (section 6), adds a four-bit output trim and
+holds the specification from -40 to 85 C. It reuses five of the drawn
+blocks and has two new blocks that are still schematics.
 
 ## 1. Design
 
@@ -448,10 +453,10 @@ section 9.7). Every block was as in section 6.2.
 | `make trim_crossings`, tt at 85 C | VREF 0.516 V, wake-up 182.8 us, margin 67.3 deg, dip recovery 343.6 us with the kick back on 237.0 us after the return |
 | trim search, 30 samples at ff_85 | 28 samples met the trim rows; samples 12 and 24 stopped at the first operating point on the 2 mV balance bound, which section 9.7 of the design notes explains |
 
-The crossings at tt and 85 C (trim) and the ff_85 corner, and 30 samples of
-the trim search at ss_m40, where one sample takes about 13 minutes, were
-not finished when this was written, and `make trim_mc_corners` has not been
-run whole.
+The crossings at tt and 85 C (trim) and at the ff_85 corner were not
+finished when this was written. The 30 samples of the trim search at
+ss_m40, where one sample takes about 13 minutes, were not run, so
+`make trim_mc_corners` has been run only for ff_85.
 
 The dip recovery grows at 85 C. After the dip to 0.6 V the loop returns at
 30 to 50% of its current, above the comparator's threshold, so no kick
