@@ -450,13 +450,13 @@ section 9.7). Every block was as in section 6.2.
 | `make trim_crossings`, ss at 85 C and 1.62 V | VREF 0.531 V, wake-up 250.6 us, power-down 0.37 nA, margin 67.0 deg, trim error 0.21% with steps of 3.2 to 6.7 mV and tc 81.9 ppm/C at the best code, dip recovery 449.0 us with the kick back on 336.2 us after the return |
 | `make trim_crossings`, ff at -40 C and 1.98 V | VREF 0.502 V, wake-up 86.3 us, margin 70.8 deg, trim error 0.31%, steps of 3.9 to 8.1 mV, tc 105.6 ppm/C, dip recovery 136.8 us |
 | `make trim_crossings`, tt at -40 C | VREF 0.517 V, wake-up 141.1 us, margin 70.7 deg, trim error 0.28%, steps of 3.8 to 7.3 mV, tc 90.7 ppm/C, dip recovery 189.9 us |
-| `make trim_crossings`, tt at 85 C | VREF 0.516 V, wake-up 182.8 us, margin 67.3 deg, dip recovery 343.6 us with the kick back on 237.0 us after the return |
+| `make trim_crossings`, tt at 85 C | VREF 0.516 V, wake-up 182.8 us, margin 67.3 deg, trim error 0.55%, steps of 3.4 to 7.2 mV, tc 90.7 ppm/C, dip recovery 343.6 us with the kick back on 237.0 us after the return |
+| `make trim_crossings`, ff_85 (EN at 1.62 V, VDD at 1.98 V, 85 C) | VREF 0.500 V, wake-up 138.0 us, power-down 0.63 nA at code 15, margin 67.5 deg, trim error 0.03%, steps of 3.5 to 7.7 mV, tc 105.6 ppm/C, dip recovery 258.5 us with the kick back on 162.8 us after the return |
 | trim search, 30 samples at ff_85 | 28 samples met the trim rows; samples 12 and 24 stopped at the first operating point on the 2 mV balance bound, which section 9.7 of the design notes explains |
 
-The crossings at tt and 85 C (trim) and at the ff_85 corner were not
-finished when this was written. The 30 samples of the trim search at
-ss_m40, where one sample takes about 13 minutes, were not run, so
-`make trim_mc_corners` has been run only for ff_85.
+Every row and project limit was met at the crossings. The 30 samples of
+the trim search at ss_m40, where one sample takes about 13 minutes, were
+not run, so `make trim_mc_corners` has been run only for ff_85.
 
 The dip recovery grows at 85 C. After the dip to 0.6 V the loop returns at
 30 to 50% of its current, above the comparator's threshold, so no kick
