@@ -250,6 +250,23 @@ proc trim::measure {folder} {
 # Deck and run
 # ------------------------------------------------------------------------------
 
+# checks of every point of a temperature sweep at the code in $code
+namespace eval trim {
+variable sweep_check {let balance = abs(v(xdut.za) - v(xdut.zb))
+if vecmax(balance) > 10m
+  echo "Error: a sweep point at code $code is not balanced"
+  quit 1
+end
+if vecmin(abs(i(vdd))) < 20n
+  echo "Error: a sweep point at code $code is in the zero-current state"
+  quit 1
+end
+if vecmax(abs(i(vdd))) > 1u
+  echo "Error: a sweep point at code $code is in the high-current state"
+  quit 1
+end}
+}
+
 # One ngspice run holds one mismatch sample: the 16 operating points, the
 # pick of the best code and the sweeps, each code set by alterparam and reset.
 # The slope sweeps take 25 C steps, because a least-squares slope needs few
@@ -263,6 +280,7 @@ proc trim::deck {} {
     variable sweep_last
     variable sweep_step
     variable slope_step
+    variable sweep_check
     global env
 
     set code_list {}
@@ -277,7 +295,8 @@ proc trim::deck {} {
         @TARGET@  $target \
         @SLOPES@  $slope_codes \
         @SWEEP@   "$sweep_first $sweep_last $sweep_step" \
-        @SLOPE@   "$sweep_first $sweep_last $slope_step"] {lavref_trim trim testbench
+        @SLOPE@   "$sweep_first $sweep_last $slope_step" \
+        @CHECK@   $sweep_check] {lavref_trim trim testbench
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/ip/lavref_trim.spice
@@ -342,19 +361,7 @@ foreach code @SLOPES@
   reset
   optran 0 1 1 0 10u 0
   dc temp @SLOPE@
-  let balance = abs(v(xdut.za) - v(xdut.zb))
-  if vecmax(balance) > 10m
-    echo "Error: a sweep point at code $code is not balanced"
-    quit 1
-  end
-  if vecmin(abs(i(vdd))) < 20n
-    echo "Error: a sweep point at code $code is in the zero-current state"
-    quit 1
-  end
-  if vecmax(abs(i(vdd))) > 1u
-    echo "Error: a sweep point at code $code is in the high-current state"
-    quit 1
-  end
+@CHECK@
   wrdata slope_{$code}.dat v(vref)
 end
 
@@ -364,19 +371,7 @@ alterparam code = $code
 reset
 optran 0 1 1 0 10u 0
 dc temp @SWEEP@
-let balance = abs(v(xdut.za) - v(xdut.zb))
-if vecmax(balance) > 10m
-  echo "Error: a sweep point at code $code is not balanced"
-  quit 1
-end
-if vecmin(abs(i(vdd))) < 20n
-  echo "Error: a sweep point at code $code is in the zero-current state"
-  quit 1
-end
-if vecmax(abs(i(vdd))) > 1u
-  echo "Error: a sweep point at code $code is in the high-current state"
-  quit 1
-end
+@CHECK@
 wrdata sweep_{$code}.dat v(vref)
 quit 0
 .endc
