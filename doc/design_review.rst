@@ -474,6 +474,12 @@ trimmed grade, and the table says so.
        to 0.535 V at the corners of lavref).
      - The trimmed grade runs sf and fs as corners.
      - every row of lavref_trim at sf and fs.
+   * - F6
+     - note
+     - A dip to 0.6 V with 100 us edges leaves the loop starved and the
+       comparator high, so the kick fires only after milliseconds.
+     - Not mended, stated in the datasheet.
+     - None, the dip bench has 1 us edges.
 
 9. Review of the trimmed grade's plan
 =====================================

@@ -40,8 +40,9 @@ to ZB through the pfet mirror gate GP, which gives the line rejection. Its tail
 is one NW unit, so the common-mode loop through GP, IO3 and NW has a gain of
 0.5 and no second stable state. The start-up kicks GP through a pfet diode
 after every EN rise, and a comparator on ZA - ZB starts a kick again whenever
-the loop runs under about a third of its final current with EN high, for
-example after a supply dip. Every kick is a one-shot that ends when NB shows
+the loop runs under about a third of its final current with EN high, at
+once after a fast supply dip and only milliseconds later after a slow sag.
+Every kick is a one-shot that ends when NB shows
 about a fifth of the final current, and every start-up node returns to its
 power-down level within a microsecond of EN falling. The loop is taken from Automatic Structure Generation and Parameter Optimization
 for CMOS Voltage Reference Circuit (IEEE Access, 2020), section IV.A, and each
@@ -114,7 +115,7 @@ extracted flat.
 | mismatch       | sigma/mean 0.0167       | 0.0079 (50 seeds) | tt              | extracted leaf cells    |
 | pm             | at least 45 deg         | 67.7 deg          | ff_hot          | extracted leaf cells    |
 | model_wake     | within 15%              | 3.9%              | ss_cold         | model against extracted leaf cells |
-| dip_recover    | project, at most 500 us | 263.2 us          | ss_cold         | extracted leaf cells    |
+| dip_recover    | project, at most 500 us, 1 us edges | 263.2 us | ss_cold     | extracted leaf cells    |
 | dip_recover_mc | project, at most 500 us, 30 seeds | 257.6 us | ss_cold         | extracted leaf cells    |
 | rewake         | project, at most 500 us | 226.5 us          | ss_cold         | extracted leaf cells    |
 
